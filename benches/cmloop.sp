@@ -25,7 +25,7 @@ Vhold hold 0 0.9
 
 * POSITION 1, BIQUAD 1 MIDDLE NODE, 5.55 PF PER SIDE
 Xota1 in0 p1 n1 in0 p1 n1 x1 vbn vbnc vbp vbpc vdd 0 rq_ota
-Xcmfb1 p1 n1 vcm c1 vbn vbp vdd 0 rq_cmfb
+Xcmfb1 p1 n1 vcm c1 vbn vdd 0 rq_cmfb
 Vprobe1 x1 c1 dc 0 ac 0
 Iprobe1 0 x1 dc 0 ac 0
 Xcp1 p1 0 sky130_fd_pr__cap_mim_m3_1 W=52.12 L=52.12
@@ -33,7 +33,7 @@ Xcn1 n1 0 sky130_fd_pr__cap_mim_m3_1 W=52.12 L=52.12
 
 * POSITION 2, BIQUAD 1 OUTPUT NODE, 1.62 PF PER SIDE
 Xota2 in0 p2 n2 in0 p2 n2 x2 vbn vbnc vbp vbpc vdd 0 rq_ota
-Xcmfb2 p2 n2 vcm c2 vbn vbp vdd 0 rq_cmfb
+Xcmfb2 p2 n2 vcm c2 vbn vdd 0 rq_cmfb
 Vprobe2 x2 c2 dc 0 ac 0
 Iprobe2 0 x2 dc 0 ac 0
 Xcp2 p2 0 sky130_fd_pr__cap_mim_m3_1 W=25.97 L=25.97
@@ -43,7 +43,7 @@ Xload22 p2 in0 in0 n2 hold hold vbn vbn vbnc vbp vbpc vdd 0 rq_ota
 
 * POSITION 3, BIQUAD 2 MIDDLE NODE, 2.30 PF PER SIDE
 Xota3 in0 p3 n3 in0 p3 n3 x3 vbn vbnc vbp vbpc vdd 0 rq_ota
-Xcmfb3 p3 n3 vcm c3 vbn vbp vdd 0 rq_cmfb
+Xcmfb3 p3 n3 vcm c3 vbn vdd 0 rq_cmfb
 Vprobe3 x3 c3 dc 0 ac 0
 Iprobe3 0 x3 dc 0 ac 0
 Xcp3 p3 0 sky130_fd_pr__cap_mim_m3_1 W=33.13 L=33.13
@@ -51,7 +51,7 @@ Xcn3 n3 0 sky130_fd_pr__cap_mim_m3_1 W=33.13 L=33.13
 
 * POSITION 4, BIQUAD 2 OUTPUT NODE, 3.92 PF PER SIDE WITH THE 1 PF LOAD
 Xota4 in0 p4 n4 in0 p4 n4 x4 vbn vbnc vbp vbpc vdd 0 rq_ota
-Xcmfb4 p4 n4 vcm c4 vbn vbp vdd 0 rq_cmfb
+Xcmfb4 p4 n4 vcm c4 vbn vdd 0 rq_cmfb
 Vprobe4 x4 c4 dc 0 ac 0
 Iprobe4 0 x4 dc 0 ac 0
 Xcp4 p4 0 sky130_fd_pr__cap_mim_m3_1 W=36.93 L=36.93

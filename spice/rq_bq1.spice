@@ -4,8 +4,8 @@
 * gm1 reads (IN - OUT), gm2 reads (MID - OUT), both regrouped
 Xgm1 INP OUTP OUTN INN MIDP MIDN CMC1 VBN VBNC VBP VBPC VDD VSS rq_ota
 Xgm2 MIDP OUTP OUTN MIDN OUTP OUTN CMC2 VBN VBNC VBP VBPC VDD VSS rq_ota
-Xcm1 MIDP MIDN VCM CMC1 VBN VBP VDD VSS rq_cmfb
-Xcm2 OUTP OUTN VCM CMC2 VBN VBP VDD VSS rq_cmfb
+Xcm1 MIDP MIDN VCM CMC1 VBN VDD VSS rq_cmfb
+Xcm2 OUTP OUTN VCM CMC2 VBN VDD VSS rq_cmfb
 
 * MIDDLE NODE C1, 5.55 pF per side less parasitics
 XC1p1 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=25.6 L=25.6 $ quarter of 5.3 pF, 0.25 pF left to parasitics

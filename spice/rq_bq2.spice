@@ -3,8 +3,8 @@
 * TRANSCONDUCTORS
 Xgm1 INP OUTP OUTN INN MIDP MIDN CMC1 VBN VBNC VBP VBPC VDD VSS rq_ota
 Xgm2 MIDP OUTP OUTN MIDN OUTP OUTN CMC2 VBN VBNC VBP VBPC VDD VSS rq_ota
-Xcm1 MIDP MIDN VCM CMC1 VBN VBP VDD VSS rq_cmfb
-Xcm2 OUTP OUTN VCM CMC2 VBN VBP VDD VSS rq_cmfb
+Xcm1 MIDP MIDN VCM CMC1 VBN VDD VSS rq_cmfb
+Xcm2 OUTP OUTN VCM CMC2 VBN VDD VSS rq_cmfb
 
 * MIDDLE NODE C1, 8 um unit cells, 15 of 133 fF with 0.3 pF left to parasitics
 XC1p1 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8

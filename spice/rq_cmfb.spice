@@ -1,4 +1,4 @@
-.subckt rq_cmfb OUTP OUTN VCM CMC VBN VBP VDD VSS
+.subckt rq_cmfb OUTP OUTN VCM CMC VBN VDD VSS
 
 * DIFFERENCE PAIRS
 XM1 sense OUTP tail1 VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, headroom at ss
