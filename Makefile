@@ -4,8 +4,9 @@ CORNER ?= tt
 CORNERS := tt ss_cold ff_hot
 RESULTS := build/results
 MAIN_BENCHES := cutoff function hd3
+CROSSINGS := ss_cold_typ,ff_hot_lowv,ff_hot_lowv_high,ss_cold_low,ff_hot_high,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 
-.PHONY: sim test pytest signoff margins step clean
+.PHONY: sim test pytest signoff margins step crossings clean
 
 # MAIN JOB: the whole filter at one corner
 sim:
@@ -45,6 +46,16 @@ step:
 	      | tee -a $(RESULTS)/step.txt || exit 1; \
 	  done; \
 	done
+
+# CROSSINGS: each block's shortest bench where supply, temperature and passives cross
+# A missed row does not stop the target, because the cutoff row holds at tt alone, but a
+# corner with no value does.
+crossings:
+	@mkdir -p $(RESULTS)
+	-@signoff sim benches/crossings.toml cutoff tune cmloop startup --corner $(CROSSINGS) \
+	  -j 6 --out build/crossings > $(RESULTS)/crossings.log 2>&1
+	@$(PYTHON) -m rodquad.results --corners $(CROSSINGS) --complete \
+	  build/crossings/spec/values.csv | tee $(RESULTS)/crossings.md
 
 clean:
 	rm -rf build

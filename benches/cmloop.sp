@@ -1,8 +1,8 @@
 rodquad common-mode loop gain of the four OTA positions at both tuning ends
 .include tuning.inc
 .param itune={itune_nom}
-.csparam imin={itune_nom/20}
-.csparam imax={15*itune_nom}
+.csparam imin={itune_nom*min_scale}
+.csparam imax={itune_nom*max_scale}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}

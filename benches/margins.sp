@@ -2,7 +2,7 @@ rodquad saturation margin of every device at both tuning ends
 .include ../spice/rq_filter.spice
 .include tuning.inc
 .include frontend.inc
-.param scale=0.05
+.param scale={min_scale}
 .param itune={itune_nom*scale}
 
 * SUPPLIES AND TUNING CURRENT
@@ -22,7 +22,7 @@ op
 show m : vds vdsat > margins_min.txt
 
 * HIGHEST TUNING CURRENT
-alterparam scale=15
+alterparam scale=$&max_scale
 reset
 op
 show m : vds vdsat > margins_max.txt

@@ -17,7 +17,7 @@ set num_threads=1
 save vcm xdut.out1p xdut.out1n xdut.xbq1.midp xdut.xbq1.midn xdut.xbq2.midp xdut.xbq2.midn outp outn
 
 * LOWEST TUNING CURRENT, 50 periods of 5 kHz
-alterparam scale=0.05
+alterparam scale=$&min_scale
 reset
 tran 1u 10.05m 0 5u uic
 let mid1p = v(xdut.xbq1.midp)
@@ -46,8 +46,8 @@ let out2n = v(outn)
 let vcm = v(vcm)
 write startup_nom.raw mid1p mid1n out1p out1n mid2p mid2n out2p out2n vcm
 
-* HIGHEST TUNING CURRENT, 50 periods of 1.5 MHz
-alterparam scale=15
+* HIGHEST TUNING CURRENT, 50 periods of 1.5 MHz or more
+alterparam scale=$&max_scale
 reset
 tran 10n 36u 0 50n uic
 let mid1p = v(xdut.xbq1.midp)

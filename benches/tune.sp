@@ -2,7 +2,7 @@ rodquad cutoff and passband at both tuning ends
 .include ../spice/rq_filter.spice
 .include tuning.inc
 .include frontend.inc
-.param scale=0.05
+.param scale={min_scale}
 .param itune={itune_nom*scale}
 
 * SUPPLIES AND TUNING CURRENT
@@ -23,7 +23,7 @@ let vod = v(outp) - v(outn)
 write tune_min.raw vod
 
 * HIGHEST TUNING CURRENT
-alterparam scale=15
+alterparam scale=$&max_scale
 reset
 ac dec 50 10 100meg
 let vod = v(outp) - v(outn)

@@ -1,3 +1,4 @@
+import argparse
 import csv
 import sys
 
@@ -27,15 +28,18 @@ def read_values(path):
     return rows
 
 
-def corner_table(rows):
-    """Markdown table of one figure a row and a column a corner; samples are summarised."""
-    lines = ["| Row | Unit | " + " | ".join(CORNERS) + " | Netlist |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+def corner_table(rows, corners=CORNERS, complete=False):
+    """Markdown table of one figure a row and a column a corner; samples are summarised.
+
+    With complete set, a row with no value at one of the corners fails.
+    """
+    lines = ["| Row | Unit | " + " | ".join(corners) + " | Netlist |",
+             "|---|---|" + "---|" * len(corners) + "---|"]
     for row, places in rows.items():
         unit = next(iter(places.values()))[1]
         netlist = next(iter(places.values()))[2]
         cells = []
-        for corner in CORNERS:
+        for corner in corners:
             values = [value for where, (value, _, _) in places.items()
                       if where == corner or where.startswith(f"{corner} sample")]
             statistic = [value for where, (value, _, _) in places.items()
@@ -46,6 +50,8 @@ def corner_table(rows):
                 cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)")
             elif values:
                 cells.append(f"{values[0]:.4g}")
+            elif complete:
+                raise MeasurementError(f"{row} has no value at {corner}")
             else:
                 cells.append("")
         lines.append(f"| {row} | {unit} | " + " | ".join(cells) + f" | {netlist} |")
@@ -53,13 +59,14 @@ def corner_table(rows):
 
 
 def main(argv=None):
-    paths = sys.argv[1:] if argv is None else argv
-    if len(paths) != 1:
-        print("usage: python3 -m rodquad.results build/signoff/rodquad/spec/values.csv",
-              file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m rodquad.results")
+    parser.add_argument("values", help="a values.csv that signoff wrote")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="columns, with commas")
+    parser.add_argument("--complete", action="store_true",
+                        help="fail where a row has no value at one of the corners")
+    args = parser.parse_args(argv)
     try:
-        print(corner_table(read_values(paths[0])))
+        print(corner_table(read_values(args.values), args.corners.split(","), args.complete))
     except MeasurementError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -39,7 +39,7 @@ XM28 VBN VCM vbnd VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 
 * The feeder hangs on ITUNE, not VBN, because VBN needs VBPC and the pair would then
 * hold at zero current after power-up.
 XM21 VBPC ITUNE VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bias unit, plain mirror output
-XM22 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vsg sets the folding source Vds
+XM22 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=1.4 L=10 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ Vsg sets the folding source Vds, W for the VBPC feeder at I_max
 
 * VBNC
 XM23 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bias unit

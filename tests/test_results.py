@@ -38,3 +38,17 @@ def test_garbled_value_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_values(tmp_path / "none.csv")
+
+
+def test_chosen_corners_in_their_order(tmp_path):
+    path = write(tmp_path, "fc,tt_hot_high,1328,kHz,schematic\nfc,ss_cold_low,2218,kHz,schematic\n")
+    lines = corner_table(read_values(path), ["ss_cold_low", "tt_hot_high"]).splitlines()
+    assert lines[0] == "| Row | Unit | ss_cold_low | tt_hot_high | Netlist |"
+    assert lines[2] == "| fc | kHz | 2218 | 1328 | schematic |"
+
+
+def test_complete_table_fails_on_a_missing_corner(tmp_path):
+    path = write(tmp_path, "fc,tt,101,kHz,schematic\n")
+    assert "| fc | kHz | 101 |  |" in corner_table(read_values(path), ["tt", "ss_cold"])
+    with pytest.raises(MeasurementError):
+        corner_table(read_values(path), ["tt", "ss_cold"], complete=True)
