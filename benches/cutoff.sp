@@ -20,6 +20,8 @@ let cm_out = (v(outp) + v(outn))/2
 echo "op_cm_out_mv = $&cm_out"
 ac dec 50 1k 10meg
 let vod = v(outp) - v(outn)
-write cutoff.raw vod
+let vod1 = v(xdut.out1p) - v(xdut.out1n)
+let vin = v(inp) - v(inn)
+write cutoff.raw vod vod1 vin
 .endc
 .end

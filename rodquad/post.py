@@ -76,9 +76,18 @@ def function(options):
 
 
 def cutoff(options):
-    """Cutoff of cutoff.raw (AC, vectors frequency and vod for a 1 V differential source)."""
-    frequency, transfer = _sweep("cutoff.raw")
-    return [("fc_khz", response.cutoff_hz(frequency, transfer) / 1e3)]
+    """Cutoff of cutoff.raw, and the natural frequency and Q of each biquad.
+
+    cutoff.raw is an AC run with vectors frequency, vod (filter output for a 1 V
+    differential source), vod1 (output of biquad 1) and vin (filter input pins).
+    """
+    frequency, output, middle, source = read_vectors(_path("cutoff.raw"),
+                                                     ["frequency", "vod", "vod1", "vin"])
+    figures = [("fc_khz", response.cutoff_hz(frequency, output) / 1e3)]
+    for section, transfer in (("1", middle / source), ("2", output / middle)):
+        f0, quality = response.natural_frequency(frequency, transfer)
+        figures += [(f"f0_{section}_khz", f0 / 1e3), (f"q_{section}", quality)]
+    return figures
 
 
 def tune(options):

@@ -63,3 +63,29 @@ def lowest_gain_db(frequency, transfer, cutoff):
     edge = gain_db(frequency, transfer, cutoff / 2.0)
     inside = gain[log_frequency < np.log10(cutoff / 2.0)]
     return float(min(edge, inside.min()) if inside.size else edge)
+
+
+
+def natural_frequency(frequency, transfer):
+    """Natural frequency in Hz and Q of a second-order low-pass section.
+
+    With x = f/f0 and K the gain at the lowest frequency, K/H = 1 - x^2 + j x/Q. f0
+    is where the real part first crosses zero (the -90 degree point), interpolated in
+    f^2, and Q = x / Im(K/H) is interpolated to f0 in f. Both are exact for a
+    second-order section.
+    """
+    _sweep(frequency, transfer)
+    frequency = np.asarray(frequency).real.astype(float)
+    start = np.asarray(transfer)[0]
+    inverse = np.copysign(abs(start), start.real) / np.asarray(transfer)
+    below = np.nonzero(inverse.real < 0.0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasurementError("phase never crosses -90 degrees inside the sweep")
+    pair = slice(below[0] - 1, below[0] + 1)
+    squares = frequency[pair] ** 2
+    real = inverse.real[pair]
+    f0 = float(np.sqrt(squares[0] + real[0] / (real[0] - real[1]) * (squares[1] - squares[0])))
+
+    quality = frequency[pair] / f0 / inverse.imag[pair]
+    fraction = (f0 - frequency[pair][0]) / (frequency[pair][1] - frequency[pair][0])
+    return f0, float(quality[0] + fraction * (quality[1] - quality[0]))

@@ -39,6 +39,16 @@ def write_sweep(path, frequency, transfer):
     write_raw(path, "AC Analysis", {"frequency": frequency, "vod": transfer}, complex_data=True)
 
 
+def write_filter(path, first=(100e3, 0.541), second=(100e3, 1.307), gain=0.99):
+    """cutoff.raw of two cascaded sections, each (f0, Q), driven from 1 V at the pins."""
+    frequency = np.logspace(3, 7, 201)
+    sections = [gain / (1 + 1j * frequency / (f0 * q) - (frequency / f0) ** 2)
+                for f0, q in (first, second)]
+    write_raw(path, "AC Analysis", {"frequency": frequency, "vod": sections[0] * sections[1],
+                                    "vod1": sections[0], "vin": np.ones_like(frequency)},
+              complex_data=True)
+
+
 def write_tone(path, hd3_dbc, amplitude=0.05, noise=0.0):
     time = np.arange(12 * 2000 + 1) / (2000 * 10e3)
     phase = 2 * np.pi * 10e3 * time
@@ -123,17 +133,39 @@ def test_function_missing_file_fails(tmp_path, monkeypatch, capsys):
 
 # CUTOFF AND TUNE
 def test_cutoff(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path / "cutoff.raw", *lowpass(4, 100e3))
+    write_filter(tmp_path / "cutoff.raw")
     code, figures, _ = run(tmp_path, monkeypatch, capsys, "cutoff")
     assert code == 0
-    assert figures == {"fc_khz": pytest.approx(100.0, rel=0.01)}
+    assert figures == {"fc_khz": pytest.approx(100.0, rel=0.01),
+                       "f0_1_khz": pytest.approx(100.0, rel=1e-4),
+                       "q_1": pytest.approx(0.541, rel=1e-3),
+                       "f0_2_khz": pytest.approx(100.0, rel=1e-4),
+                       "q_2": pytest.approx(1.307, rel=1e-3)}
+
+
+def test_cutoff_keeps_the_sections_apart(tmp_path, monkeypatch, capsys):
+    write_filter(tmp_path / "cutoff.raw", first=(90e3, 1.307), second=(120e3, 0.541))
+    code, figures, _ = run(tmp_path, monkeypatch, capsys, "cutoff")
+    assert code == 0
+    assert figures["f0_1_khz"] == pytest.approx(90.0, rel=1e-4)
+    assert figures["q_1"] == pytest.approx(1.307, rel=1e-3)
+    assert figures["f0_2_khz"] == pytest.approx(120.0, rel=1e-4)
+    assert figures["q_2"] == pytest.approx(0.541, rel=1e-3)
+
+
+def test_cutoff_without_the_middle_output_fails(tmp_path, monkeypatch, capsys):
+    write_sweep(tmp_path / "cutoff.raw", *lowpass(4, 100e3))
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "cutoff")
+    assert code != 0 and not figures and "vod1" in error
 
 
 def test_cutoff_of_high_pass_fails(tmp_path, monkeypatch, capsys):
     frequency = np.logspace(1, 8, 401)
     numerator, denominator = signal.butter(4, 2 * np.pi * 100e3, btype="highpass", analog=True)
-    write_sweep(tmp_path / "cutoff.raw", frequency,
-                signal.freqs(numerator, denominator, 2 * np.pi * frequency)[1])
+    transfer = signal.freqs(numerator, denominator, 2 * np.pi * frequency)[1]
+    write_raw(tmp_path / "cutoff.raw", "AC Analysis",
+              {"frequency": frequency, "vod": transfer, "vod1": transfer,
+               "vin": np.ones_like(frequency)}, complex_data=True)
     code, figures, _ = run(tmp_path, monkeypatch, capsys, "cutoff")
     assert code != 0 and not figures
 
@@ -257,12 +289,13 @@ def test_cmloop_missing_file_fails(tian_runs, tmp_path, monkeypatch, capsys):
 
 # COMMAND LINE
 def test_module_runs_from_project_root(tmp_path):
-    write_sweep(tmp_path / "cutoff.raw", *lowpass(4, 100e3))
+    write_filter(tmp_path / "cutoff.raw")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "rodquad.post", "cutoff"], cwd=ROOT,
                             env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
-    assert LINE.match(result.stdout.strip()) and result.stdout.startswith("fc_khz = ")
+    lines = result.stdout.splitlines()
+    assert all(LINE.match(line) for line in lines) and lines[0].startswith("fc_khz = ")
 
 
 def test_module_fails_on_missing_file(tmp_path):

@@ -3,7 +3,7 @@ import pytest
 from scipy import signal
 
 from rodquad import MeasurementError
-from rodquad.response import cutoff_hz, gain_db, highest_gain_db, lowest_gain_db
+from rodquad.response import cutoff_hz, gain_db, highest_gain_db, lowest_gain_db, natural_frequency
 
 FC = 100e3
 FREQUENCY = np.logspace(3, 7, 201)
@@ -95,3 +95,27 @@ def test_nan_fails():
 def test_falling_frequency_fails():
     with pytest.raises(MeasurementError, match="rising"):
         cutoff_hz(FREQUENCY[::-1], butterworth(4)[::-1])
+
+
+
+def section(f0, quality, gain=1.0):
+    return gain / (1.0 + 1j * FREQUENCY / (f0 * quality) - (FREQUENCY / f0) ** 2)
+
+
+def test_natural_frequency_of_both_sections():
+    for f0, quality in ((100e3, 1.307), (100e3, 0.541), (330e3, 0.9)):
+        found_f0, found_q = natural_frequency(FREQUENCY, section(f0, quality, 0.98))
+        assert found_f0 == pytest.approx(f0, rel=1e-6)
+        assert found_q == pytest.approx(quality, rel=1e-4)
+
+
+def test_natural_frequency_after_a_phase_wrap():
+    # a sign inversion starts the phase at 180 degrees
+    found_f0, found_q = natural_frequency(FREQUENCY, -section(100e3, 1.307))
+    assert found_f0 == pytest.approx(100e3, rel=1e-6)
+    assert found_q == pytest.approx(1.307, rel=1e-4)
+
+
+def test_natural_frequency_needs_the_crossing():
+    with pytest.raises(MeasurementError):
+        natural_frequency(FREQUENCY, 1.0 / (1.0 + 1j * FREQUENCY / 1e9))
