@@ -6,7 +6,7 @@ RESULTS := build/results
 MAIN_BENCHES := cutoff function hd3
 CROSSINGS := ss_cold_typ,ff_hot_lowv,ff_hot_lowv_high,ss_cold_low,ff_hot_high,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 
-.PHONY: sim test pytest signoff margins step crossings clean
+.PHONY: sim test pytest signoff margins step crossings layout layout-png clean
 
 # MAIN JOB: the whole filter at one corner
 sim:
@@ -56,6 +56,18 @@ crossings:
 	  -j 6 --out build/crossings > $(RESULTS)/crossings.log 2>&1
 	@$(PYTHON) -m rodquad.results --corners $(CROSSINGS) --complete \
 	  build/crossings/spec/values.csv | tee $(RESULTS)/crossings.md
+
+# LAYOUT OF BIQUAD 2
+# Magic falls back to reading stdin when its script stops on an error, so stdin is closed.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/rq_bq2.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rq_bq2.tcl \
+	  < /dev/null > build/layout/rq_bq2.log 2>&1
+	@test -s build/layout/rq_bq2.gds || { tail -n 20 build/layout/rq_bq2.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py
 
 clean:
 	rm -rf build

@@ -79,12 +79,4 @@ XC2n17 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2n18 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2n19 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2n20 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-
-* ESTIMATED WIRE LOADS
-Cwire_midp MIDP VSS 15f
-Cwire_midn MIDN VSS 15f
-Cwire_outp OUTP VSS 15f
-Cwire_outn OUTN VSS 15f
-Cwire_cmc1 CMC1 VSS 5f
-Cwire_cmc2 CMC2 VSS 5f
 .ends rq_bq2
