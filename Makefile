@@ -24,8 +24,12 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Both configurations run, so a failure of the first still shows the second.
+signoff: layout
+	@status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/rq_bq2.toml || status=1; \
+	exit $$status
 
 # SATURATION MARGINS at both tuning ends, every corner
 margins:

@@ -9,19 +9,19 @@ set pcas_w 6
 set pcas_l 0.5
 set ncas_w 2
 set ncas_l 1
-set sink_w 1.6
-set sink_l 9
+set sink_w 3.2
+set sink_l 4.5
 set pair_w 4           ;# one of two fingers of a W 8 CMFB pair device
 set pair_l 2
 set load_w 4
 set load_l 4
-set diode_w 1.57
-set diode_l 9
+set diode_w 3.14
+set diode_l 4.5
 
 # CAPACITORS
 set cap_size 8
-set c1_units 15        ;# a side
-set c2_units 20        ;# a side
+set c1_units 16        ;# a side
+set c2_units 14        ;# a side
 set cap_columns 6      ;# active columns, inside the dummy ring, in facing pairs
 
 # GRID

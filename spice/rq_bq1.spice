@@ -10,18 +10,18 @@ Xcm2 OUTP OUTN VCM CMC2 VBN VDD VSS rq_cmfb
 * MIDDLE NODE C1, 5.55 pF per side less parasitics
 * Trimmed from W 25.6 with the node parasitics and the folding-node phase in place, which
 * had raised Q to 0.576 and put f0 at 91.2 kHz against 95.9 kHz for biquad 2.
-XC1p1 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=26.02 L=26.02 $ quarter of 5.48 pF
-XC1p2 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=26.02 L=26.02 $ quarter of 5.48 pF
-XC1p3 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=26.02 L=26.02 $ quarter of 5.48 pF
-XC1p4 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=26.02 L=26.02 $ quarter of 5.48 pF
-XC1n1 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.02 L=26.02 $ quarter of 5.48 pF
-XC1n2 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.02 L=26.02 $ quarter of 5.48 pF
-XC1n3 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.02 L=26.02 $ quarter of 5.48 pF
-XC1n4 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.02 L=26.02 $ quarter of 5.48 pF
+XC1p1 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
+XC1p2 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
+XC1p3 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
+XC1p4 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
+XC1n1 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
+XC1n2 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
+XC1n3 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
+XC1n4 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
 
 * OUTPUT NODE C2, 1.62 pF per side less parasitics, trimmed with C1
-XC2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=24.26 L=24.26 $ 1.19 pF
-XC2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=24.26 L=24.26 $ 1.19 pF
+XC2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=23.85 L=23.85 $ 1.15 pF
+XC2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=23.85 L=23.85 $ 1.15 pF
 
 * ESTIMATED WIRE LOADS
 Cwire_midp MIDP VSS 15f

@@ -6,7 +6,7 @@ Xgm2 MIDP OUTP OUTN MIDN OUTP OUTN CMC2 VBN VBNC VBP VBPC VDD VSS rq_ota
 Xcm1 MIDP MIDN VCM CMC1 VBN VDD VSS rq_cmfb
 Xcm2 OUTP OUTN VCM CMC2 VBN VDD VSS rq_cmfb
 
-* MIDDLE NODE C1, 8 um unit cells, 15 of 133 fF with 0.3 pF left to parasitics
+* MIDDLE NODE C1, 8 um unit cells
 XC1p1 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1p2 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1p3 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
@@ -22,6 +22,7 @@ XC1p12 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1p13 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1p14 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1p15 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XC1p16 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1n1 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1n2 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1n3 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
@@ -37,8 +38,9 @@ XC1n12 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1n13 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1n14 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1n15 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XC1n16 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 
-* OUTPUT NODE C2, 8 um unit cells, 20 of 133 fF with 1 pF load and 0.3 pF parasitics
+* OUTPUT NODE C2, 8 um unit cells, with the 1 pF load
 XC2p1 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2p2 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2p3 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
@@ -53,12 +55,6 @@ XC2p11 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2p12 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2p13 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2p14 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2p15 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2p16 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2p17 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2p18 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2p19 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2p20 OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2n1 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2n2 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2n3 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
@@ -73,10 +69,4 @@ XC2n11 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2n12 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2n13 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC2n14 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2n15 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2n16 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2n17 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2n18 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2n19 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
-XC2n20 OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 .ends rq_bq2
