@@ -4,7 +4,8 @@ Design review
 The plan was read against the requirements before any circuit was drawn, with each case
 worked by hand from the kit's model cards. Every entry below was shown with numbers, and
 the plan was changed as stated. No limit was eased. A second reading of the plan added
-case C1.
+case C1. Cases C2 to C4 and findings S1 and S5 came with the crossings and the drawn
+biquad 2. Each entry names the row or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +62,8 @@ case C1.
      - medium
      - Folding-node capacitance under 3% of C0 (90 fF per side), or C2/C1 of biquad 2
        trimmed by the measured x. Checked at both tuning ends.
-     - Row tune_gain_max
+     - Rows tune_gain_max and tune_gain_min, and f0 and Q of each biquad printed by the
+       cutoff bench
    * - R7
      - Non-dominant common-mode poles at three times the CM crossover give 41 degrees, and
        long CMFB devices in strong inversion gave 37 degrees.
@@ -97,3 +99,42 @@ case C1.
        101 to 113 kHz, which the tuning current absorbs.
      - Rows offset_cm, offset_fc, offset_gain_max and offset_gain_min (30 fixed-seed
        samples at tt)
+   * - C2
+     - The cutoff at a fixed current spreads by about +-25% over the crossings, because the
+       MIM corner is independent of the transistors'. At 85 C with res and cap high,
+       I_max = 15 I_nom reached 1013 to 1019 kHz, against 1 MHz.
+     - high
+     - I_max raised to 20 I_nom for 20% margin at both ends, the VBPC diode widened for the
+       headroom of its feeder, and the CMC sinks shortened to hold the CM phase margin at the
+       higher current.
+     - ``make crossings`` (nine crossings, recorded in the README), rows tune_low,
+       tune_high and cm_pm_high at every corner, ``make margins``
+   * - C3
+     - The mismatch run judged the AC response and the offset of each sample, never the
+       whole filter at work.
+     - medium
+     - The two-tone function bench runs on 10 fixed-seed mismatch samples at tt.
+     - Row function_mismatch (every sample at least 40 dB)
+   * - C4
+     - rq_cmfb kept a VBP port with no device on it, which would be a floating pin in the
+       layout.
+     - low
+     - The port is dropped from the cell and its instances.
+     - lvs of rq_bq2
+   * - S1
+     - Under a schematic fault the drawn biquad no longer matches, only labelled nets
+       survive extraction, and a deck's probe of v(xdut.xbq2.midp) stops ngspice, which is
+       no catch.
+     - high
+     - MIDP, MIDN, CMC1 and CMC2 are labelled on metal in the top cell with the ports. The
+       fault cmfb_polarity was rerun with the layout key in place.
+     - faults check of signoff/rodquad.toml (cmfb_polarity fails startup)
+   * - S5
+     - rq_bq2 instantiates rq_ota and rq_cmfb from other files, so LVS of the cell alone
+       finds no subcircuit. A fault that patches only the layout script leaves the built GDS
+       clean.
+     - medium
+     - The cell's schematic lists spice/rq_bq2.spice, spice/rq_ota.spice and
+       spice/rq_cmfb.spice. The fault layout_open rebuilds its copy with ``make layout`` and
+       leaves out the only via of one capacitor unit.
+     - lvs of rq_bq2, faults check of signoff/rq_bq2.toml (layout_open fails lvs)

@@ -6,6 +6,10 @@ Xgm2 MIDP OUTP OUTN MIDN OUTP OUTN CMC2 VBN VBNC VBP VBPC VDD VSS rq_ota
 Xcm1 MIDP MIDN VCM CMC1 VBN VDD VSS rq_cmfb
 Xcm2 OUTP OUTN VCM CMC2 VBN VDD VSS rq_cmfb
 
+* Unit counts are trimmed on the extracted layout. The first 15 and 20 units, sized for
+* 0.3 pF of parasitics a node, gave f0 86.2 kHz and Q 1.525 there (bq2 bench, tt). Sixteen
+* and fourteen give Q 1.32 with f0 level with biquad 1 (cutoff bench, tt).
+
 * MIDDLE NODE C1, 8 um unit cells
 XC1p1 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
 XC1p2 MIDP VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8

@@ -15,7 +15,7 @@ XM8 refer refer VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 
 * CMC DIODE
 XM9 CMC sense VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror 1:2, one of two
 XM10 CMC sense VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror 1:2, one of two
-* W 1.57 against the sinks' 1.6 makes up for the sinks' lower Vds, which otherwise
+* W 3.14 against the sinks' 3.2 makes up for the sinks' lower Vds, which otherwise
 * lifts the output common mode by about 2 mV.
 XM11 CMC CMC VSS VSS sky130_fd_pr__nfet_01v8 W=3.14 L=4.5 ad=0.911 as=0.911 pd=6.86 ps=6.86 $ trimmed copy of an OTA sink
 

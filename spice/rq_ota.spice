@@ -32,7 +32,7 @@ XM22 OUTN VBNC sinkn VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58
 
 * SINKS
 * The whole sink follows CMC, which gives the feedback +-0.5 I_t of range.
-XM23 sinkp CMC VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=4.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 14 um2 for offset, small for the CMC pole
-XM24 sinkn CMC VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=4.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 14 um2 for offset, small for the CMC pole
+XM23 sinkp CMC VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=4.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 14 um2 for offset, L 4.5 for the CMC pole at Imax
+XM24 sinkn CMC VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=4.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 14 um2 for offset, L 4.5 for the CMC pole at Imax
 
 .ends

@@ -28,6 +28,36 @@ the schematic unless stated otherwise.
 - **CM phase margin 47 to 51 degrees at I_max.** CMFB loads enlarged to W 6, L 6 for
   matching moved the sense pole down. They are back at W 4, L 4.
 
+- **Tuning range short at 85 C with the MIM capacitors high.** The crossing runs put the
+  cutoff at I_max = 15 I_nom at 1013 to 1019 kHz at 85 C with res and cap high (ff at 1.62 V
+  and 1.98 V, tt at 1.8 V), against 1 MHz and the 1.2 MHz we aim for. The MIM corner moves
+  every node by about 24%, and weak-inversion Gm falls with temperature. I_max is now
+  20 I_nom. At 18 I_nom the worst crossing reached only 1204.8 kHz.
+- **VBPC feeder near triode at 20 I_nom.** With I_max raised, the W 1 VBPC diode in rq_bias
+  pulled VBPC to 0.15 V at ss_cold, and its feeder XM21 kept 12.8 mV of saturation margin.
+  The diode is now W 1.4, which lifts VBPC by 50 mV. At ss_cold and I_max that leaves 62.6 mV
+  to the feeder and 87 mV to the folding sources (both from `make margins` on the schematic
+  with I_nom = 136 nA).
+- **Q above target from the node parasitics.** Once the cutoff bench read each biquad, the
+  first cut showed Q 0.576 and 1.460 against 0.541 and 1.307, f0 91.2 and 95.9 kHz, and a
+  0.35 dB passband peak. The folding nodes add phase to each transconductor (R6), and the
+  parasitic estimates were rough. The MIM units of biquad 1 are trimmed on the schematic
+  (C1 W 25.6 to 26.06, C2 W 25.6 to 23.85).
+- **Biquad 2 low and peaked once extracted.** With the first 15 and 20 units the extracted
+  biquad 2 read f0 86.2 kHz and Q 1.525 on the bq2 bench at tt, 1 kHz above the bq2_f0
+  limit. Magic adds 6.2 fF between the plates of every unit and 0.8 fF to the substrate, and
+  the wiring adds 0.26 to 0.33 pF a node. Wider channels in the array gained only 0.06 kHz.
+  The counts are now 16 and 14 units, trimmed on the extracted netlist in the whole filter
+  (Q 1.32, f0 level with biquad 1 at tt). With the Q trimmed at I_nom, the response droops
+  by 0.37 to 0.41 dB at half the cutoff at the tuning ends, where the excess phase is smaller.
+  That is within the 1 dB row. I_nom is now 145 nA for a 100 kHz cutoff.
+- **CM phase margin 55.2 degrees at I_max.** After the trims and the higher I_max, the
+  crossings with the passives low and cold (ss at 1.62 V, tt at 1.8 V, -20 C) gave 55.2 and
+  55.4 degrees on the cm_pm_high row, on a 55 degree limit. The CMC pole, set by the sinks'
+  gate area, was the nearest non-dominant pole. The OTA sinks and the CMC diode went from
+  L 9 to L 4.5 at the same area (W 3.2 and 3.14), which doubles that pole and gives 62.3 and
+  62.6 degrees there. The offset sigma is unchanged within the 30-sample scatter.
+
 ## Benches
 
 - The first mismatch deck of the OTA cells left the OTAs without differential feedback, so
