@@ -84,7 +84,7 @@ These make targets were run once on 2026-12-23 on the design above.
 | `make margins`, smallest Vds - Vdsat at I_max | 105 mV | 48 mV | 129 mV |
 | `make margins`, smallest at I_min, all devices | -41 mV | 26 mV | -77 mV |
 | `make margins`, smallest at I_min, without the four VBN drain copies | 63 mV | 56 mV | 71 mV |
-| `make step`, hd3 at T/2000 and T/4000 | STEP_TT | STEP_SS | STEP_FF |
+| `make step`, hd3 at T/2000 and T/4000 | -82.948 and -82.945 dBc | -80.633 and -80.634 dBc | -86.203 and -86.200 dBc |
 
 At I_min the OTA tail node sits above VBN, so the four devices in rq_bias that hold the VBN
 diode drains at the tail voltage (XM25 to XM28) fall into triode there. They only give up

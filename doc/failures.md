@@ -56,7 +56,7 @@ the schematic unless stated otherwise.
   55.4 degrees on the cm_pm_high row, on a 55 degree limit. The CMC pole, set by the sinks'
   gate area, was the nearest non-dominant pole. The OTA sinks and the CMC diode went from
   L 9 to L 4.5 at the same area (W 3.2 and 3.14), which doubles that pole and gives 62.3 and
-  62.6 degrees there. The offset sigma is unchanged within the 30-sample scatter.
+  62.6 degrees there. The offset row still holds, at 3.23 mV sigma in the closing run.
 
 ## Benches
 
