@@ -4,9 +4,11 @@ CORNER ?= tt
 CORNERS := tt ss_cold ff_hot
 RESULTS := build/results
 MAIN_BENCHES := cutoff function hd3
+DATASHEET := build/datasheet
+DATASHEET_BENCHES := rejection delay settle swing response density
 CROSSINGS := ss_cold_typ,ff_hot_lowv,ff_hot_lowv_high,ss_cold_low,ff_hot_high,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 
-.PHONY: sim test pytest signoff margins step crossings layout layout-png clean
+.PHONY: sim test pytest signoff margins step crossings datasheet layout layout-png clean
 
 # MAIN JOB: the whole filter at one corner
 sim:
@@ -60,6 +62,34 @@ crossings:
 	  -j 6 --out build/crossings > $(RESULTS)/crossings.log 2>&1
 	@$(PYTHON) -m rodquad.results --corners $(CROSSINGS) --complete \
 	  build/crossings/spec/values.csv | tee $(RESULTS)/crossings.md
+
+# DATASHEET: figures at tt and ss_cold, mismatch samples of the rejection, plots in doc/
+datasheet: records
+	@mkdir -p $(DATASHEET)
+	@for bench in $(DATASHEET_BENCHES); do \
+	  signoff sim benches/datasheet.toml $$bench --corner tt,ss_cold -j 2 \
+	    --out $(DATASHEET)/$$bench > $(DATASHEET)/$$bench.log 2>&1 \
+	    || { tail -n 5 $(DATASHEET)/$$bench.log; exit 1; }; \
+	done
+	@signoff sim benches/datasheet.toml tuning --corner tt --out $(DATASHEET)/tuning \
+	  > $(DATASHEET)/tuning.log 2>&1 || { tail -n 5 $(DATASHEET)/tuning.log; exit 1; }
+	@signoff sim benches/datasheet.toml rejection --corner tt --samples 30 -j 2 \
+	  --out $(DATASHEET)/samples/rejection > $(DATASHEET)/samples.log 2>&1 \
+	  || { tail -n 5 $(DATASHEET)/samples.log; exit 1; }
+	$(PYTHON) -m rodquad.datasheet table $(DATASHEET) --output $(DATASHEET)/figures.csv \
+	  $(foreach bench,$(DATASHEET_BENCHES),$(bench):tt,ss_cold) tuning:tt \
+	  "samples/rejection:tt_sample_*"
+	$(PYTHON) -m rodquad.plots $(DATASHEET) doc
+
+# RECORDS: the model's long sweeps beside a few transistor points, every corner
+records: layout
+	@mkdir -p $(RESULTS)
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 \
+	  --out build/records/model > $(RESULTS)/records_model.log
+	signoff sim $(CONFIG) ota_offset --corner tt --samples 30 -j 6 \
+	  --out build/records/offset > $(RESULTS)/records_offset.log
+	$(PYTHON) -m rodquad.records build/records/model build/records/offset/spec/values.csv \
+	  build/records -j 6 | tee $(RESULTS)/records.txt
 
 # LAYOUT OF BIQUAD 2
 # Magic falls back to reading stdin when its script stops on an error, so stdin is closed.

@@ -17,7 +17,7 @@ Vinn sinn 0 dc 0.9 ac 0.5 180
 set num_threads=1
 op
 let cm_out = (v(outp) + v(outn))/2
-echo "op_cm_out_mv = $&cm_out"
+echo "op_cm_out_v = $&cm_out"
 ac dec 50 1k 10meg
 let vod = v(outp) - v(outn)
 let vod1 = v(xdut.out1p) - v(xdut.out1n)

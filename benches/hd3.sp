@@ -5,8 +5,13 @@ rodquad third harmonic at 10 kHz, 100 kHz cutoff
 .param itune={itune_nom}
 .csparam inom={itune_nom}
 .param amp=50m
-.param step=50n
+.csparam doubled={2*amp}
+.param tone=10k
+.param step={1/(2000*tone)}
+.param searches=6
 .csparam tmax={step}
+.csparam tstop={10/tone}
+.csparam searches={searches}
 
 * SUPPLIES AND TUNING CURRENT
 * The tuning source has a supply of its own, so Vdd carries the filter's current alone.
@@ -15,8 +20,8 @@ Vtsup tsup 0 {vdd}
 Itune tsup itune {itune}
 
 * DIFFERENTIAL SINE, amp is the differential peak
-Vinp sinp 0 dc 0.9 ac 0.5 sin(0.9 {amp/2} 10k)
-Vinn sinn 0 dc 0.9 ac 0.5 180 sin(0.9 {-amp/2} 10k)
+Vinp sinp 0 dc 0.9 ac 0.5 sin(0.9 {amp/2} {tone})
+Vinn sinn 0 dc 0.9 ac 0.5 180 sin(0.9 {-amp/2} {tone})
 
 * The harmonic sits near 2 uV on a 0.9 V node, so tolerances are tight and the step is
 * fixed at T/2000. `make step` reruns it at T/4000.
@@ -27,8 +32,9 @@ set num_threads=1
 
 * SEARCH FOR A 100 kHz CUTOFF
 * The cutoff scales nearly with the tuning current, so six proportional steps settle it.
+* With searches=0 the run stays at the given tuning current.
 set itry = "$&inom"
-repeat 6
+repeat $&searches
   alterparam itune = $itry
   reset
   ac dec 40 1k 1meg
@@ -46,14 +52,14 @@ echo "itune_na = $&itune_na"
 
 * 100 mVpp, two periods to settle, eight to read
 save outp outn
-tran $&tmax 1m 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax
 let vod = v(outp) - v(outn)
 write hd3_100.raw vod
 
-* 200 mVpp, the reading must rise by 12 dB
-alterparam amp=100m
+* TWICE THE AMPLITUDE, the reading must rise by 12 dB
+alterparam amp=$&doubled
 reset
-tran $&tmax 1m 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax
 let vod = v(outp) - v(outn)
 write hd3_200.raw vod
 .endc

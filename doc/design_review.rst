@@ -5,7 +5,8 @@ The plan was read against the requirements before any circuit was drawn, with ea
 worked by hand from the kit's model cards. Every entry below was shown with numbers, and
 the plan was changed as stated. No limit was eased. A second reading of the plan added
 case C1. Cases C2 to C4 and findings S1 and S5 came with the crossings and the drawn
-biquad 2. Each entry names the row or run that covers it.
+biquad 2, and findings S2, S3, S4 and S6 with the model. Each entry names the row or run
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +139,36 @@ biquad 2. Each entry names the row or run that covers it.
        spice/rq_cmfb.spice. The fault layout_open rebuilds its copy with ``make layout`` and
        leaves out the only via of one capacitor unit.
      - lvs of rq_bq2, faults check of signoff/rq_bq2.toml (layout_open fails lvs)
+   * - S2
+     - A command bench's own decks keep their schematic copies. A model bench that listed
+       only the leaf cells would run its transistor HD3 on the schematic biquad 2, because
+       ngspice keeps the first definition that it reads.
+     - high
+     - The model bench lists rq_bq2 among its cells, includes the netlist that signoff gives
+       it ahead of every project file, and fails unless the rq_bq2 in that netlist is flat.
+     - test_schematic_biquad_is_refused, and the model bench's own transistor HD3, which
+       equals the hd3 row at each corner (-82.948, -80.633 and -86.203 dBc in the closing
+       run)
+   * - S3
+     - With the MIM values alone the model's biquads sit 11 to 13% high in frequency and its
+       HD3 moves by more than 1 dB. With noise on, one FFT bin holds ten times the
+       harmonic, and a default solver tolerance is 60 dB short.
+     - high
+     - Node capacitances come from AC runs of the whole filter with its 1 pF load at each
+       tuning current. HD3 is integrated with noise and offset off by an implicit solver
+       (Radau, rtol 1e-10), through the transistors' floor check, and the bench fails when
+       a halved step moves the reading by 0.3 dB or more.
+     - Row model_agreement at every corner, test_halved_step_moves_hd3_little
+   * - S4
+     - Gm per unit current differs by 12.6% at I_max and 4.7% at I_min from I_nom, so a model
+       fitted at I_nom alone is off at the tuning ends.
+     - medium
+     - The OTA is characterised at I_min, I_nom and I_max in one run, and the model
+       interpolates every parameter in log current between them.
+     - ``make records``, whose transistor point at I_max stands beside the model's
+   * - S6
+     - The model bench runs without mismatch, so it cannot give an offset.
+     - low
+     - One OTA's input offset comes from a bench of its own on 30 samples at tt, and the
+       model carries it to the output through its small-signal equations.
+     - Row ota_offset_sigma (printed, no limit of its own), ``make records``

@@ -1,7 +1,7 @@
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from rodquad import MeasurementError
+from rodquad import MeasurementError, sampled
 
 FLOOR_MARGIN_DB = 25.0  # floor below the HD3 reading
 RISE_DB = 12.0          # HD3 rise for a doubled amplitude
@@ -14,12 +14,7 @@ def coherent_samples(time, wave, f0, periods, highest=10):
 
     highest is the top frequency that is read, in multiples of f0.
     """
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 4:
-        raise MeasurementError("time and waveform must be equal 1-D arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise MeasurementError("time or waveform holds NaN or inf")
+    time, wave = sampled(time, wave, what="time and waveform")
     if f0 <= 0 or periods < 1 or int(periods) != periods:
         raise MeasurementError("f0 must be positive and periods a whole number")
     periods = int(periods)
@@ -117,3 +112,24 @@ def check_rise(hd3_low_dbc, hd3_high_dbc, rise_db=RISE_DB, tolerance_db=RISE_TOL
         raise MeasurementError(f"HD3 rises {rise:.2f} dB for a doubled amplitude, "
                                f"not {rise_db:g} +- {tolerance_db:g} dB")
     return rise
+
+
+def intermodulation_dbc(time, wave, first_hz, second_hz, base_hz, periods):
+    """The larger third-order product of two equal tones, against the first tone.
+
+    Both tones and both products (2 f1 - f2 and 2 f2 - f1) must fall on bins of a
+    window of whole periods of base_hz.
+    """
+    tones = (first_hz, second_hz, 2 * first_hz - second_hz, 2 * second_hz - first_hz)
+    bins = [tone * periods / base_hz for tone in tones]
+    if min(tones) <= 0 or any(abs(place - round(place)) > 1e-6 for place in bins):
+        raise MeasurementError("tones and products must fall on bins above DC")
+    highest = int(np.ceil(max(tones) / base_hz)) + 1
+    samples = coherent_samples(time, wave, base_hz, periods, highest)
+    spectrum = np.abs(np.fft.rfft(samples))
+    wanted = spectrum[int(round(bins[0]))]
+    if not wanted > 0:
+        raise MeasurementError("the first tone is missing from the waveform")
+    product = max(spectrum[int(round(place))] for place in bins[2:])
+    with np.errstate(divide="ignore"):
+        return float(20.0 * np.log10(product / wanted))

@@ -3,7 +3,7 @@ import pytest
 
 from rodquad import MeasurementError
 from rodquad.spectrum import (accept_floor, check_rise, coherent_samples, harmonic_distortion,
-                              rejection_db)
+                              intermodulation_dbc, rejection_db)
 
 F0 = 10e3
 AMPLITUDE = 0.05  # 100 mVpp differential
@@ -160,3 +160,19 @@ def test_backward_time_fails():
     time[-100], time[-99] = time[-99], time[-100]
     with pytest.raises(MeasurementError, match="backwards"):
         harmonic_distortion(time, wave, F0, 8)
+
+
+
+def test_intermodulation_of_a_cubic_either_tone_order():
+    # x - x^3/3 with two tones of amplitude A: products of A^3/4, tones of A - 3 A^3/4
+    time = np.arange(4 * 4000 + 1) / (4000 * 2e3)
+    for first, second in ((10e3, 12e3), (12e3, 10e3)):
+        x = 0.1 * (np.sin(2 * np.pi * first * time) + np.sin(2 * np.pi * second * time))
+        reading = intermodulation_dbc(time, x - x ** 3 / 3, first, second, 2e3, 4)
+        assert reading == pytest.approx(20 * np.log10(0.1 ** 3 / 4 / (0.1 - 0.75 * 0.1 ** 3)), abs=0.01)
+
+
+def test_intermodulation_off_bin_fails():
+    time = np.arange(4 * 4000 + 1) / (4000 * 2e3)
+    with pytest.raises(MeasurementError):
+        intermodulation_dbc(time, np.sin(2 * np.pi * 10e3 * time), 10e3, 11e3, 2e3, 1)

@@ -1,0 +1,525 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+from rodquad import MeasurementError, sampled
+from rodquad.raw import read_vectors
+
+CELLS = ("rq_ota", "rq_cmfb", "rq_bias", "rq_bq2")
+NODES = {  # differential pair of each filter node, and whether transconductor 2 reads it
+    "mid1": ("xdut.xbq1.midp", "xdut.xbq1.midn", False),
+    "out1": ("xdut.out1p", "xdut.out1n", True),
+    "mid2": ("xdut.xbq2.midp", "xdut.xbq2.midn", False),
+    "out2": ("outp", "outn", True),
+}
+
+SWEEP_V = 0.5          # pair sweep reaches +-0.5 V
+SWEEP_STEP_V = 0.005
+REACH = 4.0            # sweep must span this many V_s
+FIT_TOLERANCE = 0.02   # rms residual of the tanh fit, share of I_s
+POLE_LAG = 0.1         # rad, where tau is read
+POLE_CHECK_LAG = 0.2   # rad, second reading of tau
+POLE_TOLERANCE = 0.1
+NOISE_READ = 0.1       # noise read at this share of the folding pole
+FLICKER_LIMIT = 0.1    # flicker share of the density at the reading
+NODE_READ = 1 / 6       # lower node frequency as a share of the folding pole, the other an octave up
+NODE_SPREAD = 0.05     # change of C between the two node frequencies
+CUTOFF_CLEARANCE = 4.0  # lower node frequency over the estimated biquad 1 cutoff
+ERROR_LINE = re.compile(r"(?im)^.*(\berror\b|aborted|singular matrix|timestep too small"
+                        r"|iteration limit|using klu).*$")
+
+
+# FITS
+def fit_tanh(v, current, reach=REACH, tolerance=FIT_TOLERANCE):
+    """I_s, V_s and the rms residual (share of I_s) of current = I_s tanh(v / V_s)."""
+    v, current = sampled(v, current, least=8, what="pair sweep and current")
+
+    near = np.argsort(np.abs(v))[:5]
+    slope = np.polyfit(v[near], current[near], 1)[0]
+    scale = np.max(np.abs(current))
+    if not slope > 0 or not scale > 0:
+        raise MeasurementError("pair current does not rise with its input, so its sign is swapped "
+                               "or the pair is dead")
+
+    # FIT, then again inside +-reach V_s
+    # The tail current still creeps up with the tail voltage far out, which would pull the
+    # fit away from the centre, where the filter works.
+    guess = [scale, scale / slope]
+    inside = np.ones(v.size, dtype=bool)
+    for _ in range(2):
+        if np.count_nonzero(inside) < 8:
+            raise MeasurementError("too few sweep points inside the fit window")
+        try:
+            guess, _ = curve_fit(lambda x, a, b: a * np.tanh(x / b), v[inside], current[inside],
+                                 p0=guess, maxfev=2000)
+        except (RuntimeError, ValueError) as error:
+            raise MeasurementError(f"tanh fit failed: {error}") from None
+        amplitude, width = guess
+        if not (amplitude > 0 and width > 0):
+            raise MeasurementError(f"tanh fit gave I_s {amplitude:.3g} A and V_s {width:.3g} V")
+        inside = np.abs(v) <= reach * width
+
+    if min(-v.min(), v.max()) < reach * width:
+        raise MeasurementError(f"sweep to +-{min(-v.min(), v.max()):.3g} V does not reach "
+                               f"{reach:g} V_s ({reach * width:.3g} V)")
+    error = current[inside] - amplitude * np.tanh(v[inside] / width)
+    residual = float(np.sqrt(np.mean(error ** 2)) / amplitude)
+    if residual > tolerance:
+        raise MeasurementError(f"tanh fit residual is {residual:.2%} of I_s, "
+                               f"above {tolerance:.0%}")
+    return float(amplitude), float(width), residual
+
+
+def _frequency(frequency, *vectors):
+    frequency = np.asarray(frequency)
+    if np.iscomplexobj(frequency):
+        frequency = frequency.real
+    frequency = frequency.astype(float)
+    arrays = [np.asarray(vector, dtype=complex) for vector in vectors]
+    if frequency.ndim != 1 or any(array.shape != frequency.shape for array in arrays):
+        raise MeasurementError("frequency and response must be equal 1-D arrays")
+    if not (np.all(np.isfinite(frequency)) and all(np.all(np.isfinite(a)) for a in arrays)):
+        raise MeasurementError("sweep holds NaN or inf")
+    if frequency.size < 2 or frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must be positive and rising")
+    return frequency, arrays
+
+
+def _at_lag(frequency, lag, target):
+    above = np.nonzero(lag >= target)[0]
+    if above.size == 0 or above[0] == 0:
+        raise MeasurementError(f"phase lag never passes {target:g} rad inside the sweep")
+    index = above[0]
+    fraction = (target - lag[index - 1]) / (lag[index] - lag[index - 1])
+    points = np.log(frequency[index - 1:index + 1])
+    return float(np.exp(points[0] + fraction * (points[1] - points[0])))
+
+
+def pole_time_constant(frequency, transconductance, lag=POLE_LAG, check_lag=POLE_CHECK_LAG,
+                       tolerance=POLE_TOLERANCE):
+    """Gm0 in S and tau in s of Gm(jw) = Gm0 / (1 + j w tau).
+
+    Gm0 is the lowest-frequency value. tau is read from the phase lag where it
+    reaches lag, and a second reading at check_lag must agree within tolerance.
+    """
+    frequency, (transconductance,) = _frequency(frequency, transconductance)
+    start = transconductance[0]
+    if not (start.real > 0 and abs(start.imag) < 0.01 * start.real):
+        raise MeasurementError(f"transconductance at {frequency[0]:.3g} Hz is {start:.3g}, "
+                               f"not real and positive")
+    phase_lag = -np.unwrap(np.angle(transconductance / start))
+
+    readings = []
+    for target in (lag, check_lag):
+        at = _at_lag(frequency, phase_lag, target)
+        readings.append(np.tan(target) / (2 * np.pi * at))
+    if abs(readings[1] / readings[0] - 1) > tolerance:
+        raise MeasurementError(f"tau reads {readings[0]:.3g} s at {lag:g} rad and "
+                               f"{readings[1]:.3g} s at {check_lag:g} rad, so the transconductance "
+                               f"is not one pole there")
+    return float(start.real), float(readings[0])
+
+
+def output_conductance(frequency, current_p, current_n, voltage_p, voltage_n):
+    """Conductance per side in S at the lowest frequency.
+
+    The currents are those that the OTA delivers into its outputs, with the
+    outputs driven to voltage_p and voltage_n.
+    """
+    frequency, (current_p, current_n) = _frequency(frequency, current_p, current_n)
+    if voltage_p == 0 or voltage_n == 0:
+        raise MeasurementError("both outputs must be driven")
+    conductance = -float((current_p[0] / voltage_p + current_n[0] / voltage_n).real) / 2
+    if not conductance > 0:
+        raise MeasurementError(f"output conductance is {conductance:.3g} S, not positive")
+    return conductance
+
+
+def white_density(frequency, density, at, flicker_limit=FLICKER_LIMIT):
+    """White part of a power density at frequency at.
+
+    The flicker part is taken as 1/f from a second reading two octaves lower
+    and subtracted. It must stay under flicker_limit of the reading.
+    """
+    frequency, (density,) = _frequency(frequency, density)
+    density = density.real
+    if np.any(density <= 0):
+        raise MeasurementError("noise density is not positive")
+    low = at / 4
+    if low < frequency[0] or at > frequency[-1]:
+        raise MeasurementError(f"noise sweep misses {low:.3g} to {at:.3g} Hz")
+    log_frequency = np.log(frequency)
+    upper = np.exp(np.interp(np.log(at), log_frequency, np.log(density)))
+    lower = np.exp(np.interp(np.log(low), log_frequency, np.log(density)))
+    flicker = max(lower - upper, 0.0) / 3
+    if flicker > flicker_limit * upper:
+        raise MeasurementError(f"flicker is {flicker / upper:.0%} of the noise at {at:.3g} Hz, "
+                               f"so the white density is not reached below the pole")
+    return float(upper - flicker)
+
+
+def node_capacitance(frequency, admittance, self_admittance=None, spread=NODE_SPREAD):
+    """Capacitance of a node from its admittance at two frequencies.
+
+    self_admittance is the part that an OTA reading its own output adds, which
+    is taken off first. The rest of the transconductance loop falls as 1/w^2,
+    so the two readings are extrapolated with that law. They must agree
+    within spread.
+    """
+    frequency, (admittance,) = _frequency(frequency, admittance)
+    if frequency.size != 2:
+        raise MeasurementError("node capacitance needs exactly two frequencies")
+    if self_admittance is not None:
+        admittance = admittance - np.asarray(self_admittance, dtype=complex)
+    omega = 2 * np.pi * frequency
+    readings = admittance.imag / omega
+    capacitance = float((omega[1] ** 2 * readings[1] - omega[0] ** 2 * readings[0])
+                        / (omega[1] ** 2 - omega[0] ** 2))
+    if not capacitance > 0:
+        raise MeasurementError(f"node capacitance is {capacitance:.3g} F")
+    if abs(readings[1] - readings[0]) > spread * capacitance:
+        raise MeasurementError(f"node reads {readings[0]:.4g} F at {frequency[0]:.4g} Hz and "
+                               f"{readings[1]:.4g} F at {frequency[1]:.4g} Hz, so the "
+                               f"transconductances still count")
+    return capacitance
+
+
+# DECKS
+PREAMBLE = Template("""\
+$title
+.include "$header"
+.include "$netlist"
+$includes
+.param itune=$itune
+
+* SUPPLIES AND TUNING CURRENT
+* The tuning source has a supply of its own, as in the filter benches.
+Vdd vdd 0 {vdd}
+Vtsup tsup 0 {vdd}
+Itune tsup itune $itune
+""")
+
+OTA_DECK = Template("""\
+* TUNING SOURCE IMPEDANCE AND COMMON-MODE REFERENCE, as in the filter benches
+Rtune itune 0 1g
+Ctune itune 0 1p
+Vref vref 0 0.9
+Rcm vref vcm 10k
+
+* OTA, ITS CMFB AND THE BIAS
+Xbias itune vcm vbn vbnc vbp vbpc vdd 0 rq_bias
+Xota inap inan inbp inbn outp outn cmc vbn vbnc vbp vbpc vdd 0 rq_ota
+Xcmfb outp outn vcm cmc vbn vdd 0 rq_cmfb
+
+* IDEAL DRIVE AND HOLD
+* This bench measures one block, so ideal sources set the pair inputs about VCM and hold
+* both outputs at 0.9 V, which is VCM because VCM reaches gates only.
+Vda da 0 dc 0 ac 0
+Vdb db 0 dc 0 ac 0
+Einap inap vcm da 0 0.5
+Einan inan vcm da 0 -0.5
+Einbp inbp vcm db 0 0.5
+Einbn inbn vcm db 0 -0.5
+Voutp outp 0 dc 0.9 ac 0
+Voutn outn 0 dc 0.9 ac 0 180
+
+* DIFFERENTIAL OUTPUT CURRENT FOR .noise, 1 V per A
+Hsensep sense sensem voutp 1
+Hsensen sensem 0 voutn -1
+
+.control
+set num_threads=1
+save i(voutp) i(voutn)
+
+* PAIR SWEEPS
+dc vda -$sweep $sweep $step
+let ip = i(voutp)
+let in = i(voutn)
+write ${stem}_pair_a.raw ip in
+dc vdb -$sweep $sweep $step
+let ip = i(voutp)
+let in = i(voutn)
+write ${stem}_pair_b.raw ip in
+
+* TRANSCONDUCTANCE OF BOTH PAIRS
+alter vda acmag=1
+alter vdb acmag=1
+ac dec 40 1 1g
+let ip = i(voutp)
+let in = i(voutn)
+write ${stem}_gm.raw ip in
+alter vda acmag=0
+alter vdb acmag=0
+
+* OUTPUT CONDUCTANCE, outputs at +-0.5 V
+alter voutp acmag=0.5
+alter voutn acmag=0.5
+ac dec 10 1 100
+let ip = i(voutp)
+let in = i(voutn)
+write ${stem}_output.raw ip in
+alter voutp acmag=0
+alter voutn acmag=0
+
+* NOISE OF iP - iN
+* .noise finds no data once a save list is set, so everything is saved for it.
+save all
+noise v(sense) vda dec 40 1 1g
+setplot previous
+write ${stem}_noise.raw onoise_spectrum
+.endc
+.end
+""")
+
+NODE_RUN = Template("""\
+alter i${node}p acmag=1
+alter i${node}n acmag=1
+ac oct 1 $low $high
+let vd = v($positive) - v($negative)
+write ${stem}_${node}.raw vd
+alter i${node}p acmag=0
+alter i${node}n acmag=0
+""")
+
+FILTER_DECK = Template("""\
+Vinp sinp 0 dc 0.9
+Vinn sinn 0 dc 0.9
+
+* DIFFERENTIAL INJECTION, 1 A into P and out of N
+$sources
+.control
+set num_threads=1
+save $saves
+$runs.endc
+.end
+""")
+
+
+def _spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"cannot read the number {text!r}")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "meg": 1e6, "g": 1e9, None: 1.0}[match[2]]
+    return float(match[1]) * scale
+
+
+def tuning_currents(project_root):
+    """I_min, I_nom and I_max in A from the project's tuning include."""
+    path = Path(project_root) / "benches" / "tuning.inc"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    values = dict(re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)\s*$", text))
+    try:
+        nominal = _spice_number(values["itune_nom"])
+        low, high = _spice_number(values["min_scale"]), _spice_number(values["max_scale"])
+    except KeyError as error:
+        raise MeasurementError(f"{path} sets no {error.args[0]}") from None
+    return {"min": nominal * low, "nom": nominal, "max": nominal * high}
+
+
+def _check_netlist(netlist):
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{netlist}: {error.strerror}") from None
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    missing = [cell for cell in CELLS if cell not in defined]
+    if missing:
+        raise MeasurementError(f"{netlist} does not define {', '.join(missing)}")
+
+
+def _run(folder, name, text):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=1800)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasurementError(f"ngspice on {deck}: {error}") from None
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice on {deck} exited with {done.returncode}")
+    # ngspice -b exits 0 after a failed analysis, so its log is read too
+    error = ERROR_LINE.search(log)
+    if error:
+        raise MeasurementError(f"ngspice on {deck}: {error[0].strip()}")
+
+
+def _preamble(header, netlist, includes, itune, title):
+    return PREAMBLE.substitute(title=title, header=Path(header).resolve(),
+                               netlist=Path(netlist).resolve(), itune=f"{itune:.6g}",
+                               includes="\n".join(f'.include "{path}"' for path in includes))
+
+
+def characterise_ota(folder, header, netlist, itune, stem, large_signal=True):
+    """One rq_ota with its rq_cmfb and rq_bias at tuning current itune.
+
+    Without large_signal the pairs' tanh and the noise are left out.
+    """
+    text = (_preamble(header, netlist, [], itune, "rodquad OTA characterisation")
+            + "\n" + OTA_DECK.substitute(stem=stem, sweep=SWEEP_V, step=SWEEP_STEP_V))
+    _run(folder, stem, text)
+    try:
+        return _read_ota(Path(folder), stem, large_signal)
+    except MeasurementError as error:
+        raise MeasurementError(f"{stem}: {error}") from None
+
+
+def _read_ota(folder, stem, large_signal=True):
+    figures = {}
+    for pair in ("a", "b") if large_signal else ():
+        v, positive, negative = read_vectors(folder / f"{stem}_pair_{pair}.raw",
+                                             ["v-sweep", "ip", "in"])
+        try:
+            current, scale, residual = fit_tanh(v, (positive - negative) / 2)
+        except MeasurementError as error:
+            raise MeasurementError(f"pair {pair.upper()}: {error}") from None
+        figures[f"pair_{pair}"] = {"current_a": current, "scale_v": scale, "residual": residual}
+
+    frequency, positive, negative = read_vectors(folder / f"{stem}_gm.raw",
+                                                 ["frequency", "ip", "in"])
+    transconductance = (positive - negative) / 2
+    figures["transconductance_s"], figures["pole_s"] = pole_time_constant(frequency,
+                                                                          transconductance)
+
+    low, positive, negative = read_vectors(folder / f"{stem}_output.raw",
+                                           ["frequency", "ip", "in"])
+    figures["output_conductance_s"] = output_conductance(low, positive, negative, 0.5, -0.5)
+
+    if large_signal:
+        noise_frequency, spectrum = read_vectors(folder / f"{stem}_noise.raw",
+                                                 ["frequency", "onoise_spectrum"])
+        pole_hz = 1 / (2 * np.pi * figures["pole_s"])
+        figures["noise_a2_hz"] = white_density(noise_frequency, np.abs(spectrum) ** 2,
+                                               NOISE_READ * pole_hz)
+    return figures, (np.asarray(frequency).real, transconductance)
+
+
+def characterise_nodes(folder, header, netlist, project_root, itune, stem, pole_s, own_gm):
+    """Total capacitance per side of the four filter nodes at tuning current itune.
+
+    own_gm is (frequency, Gm) of one OTA with both pairs driven. Transconductor 2
+    reads its own output on both pairs, so at an output node that Gm loads the
+    node and is taken off before C is read.
+    """
+    root = Path(project_root).resolve()
+    # an exact octave, so that ngspice's octave sweep gives exactly these two points
+    low = float(f"{NODE_READ / (2 * np.pi * pole_s):.6g}")
+    high = 2 * low
+
+    sources, runs, saves = [], [], []
+    for node, (positive, negative, _) in NODES.items():
+        sources += [f"I{node}p 0 {positive} dc 0 ac 0", f"I{node}n 0 {negative} dc 0 ac 0 180"]
+        saves += [positive, negative]
+        runs.append(NODE_RUN.substitute(node=node, positive=positive, negative=negative,
+                                        stem=stem, low=repr(low), high=repr(high)))
+    includes = [root / "spice" / "rq_filter.spice", root / "benches" / "frontend.inc"]
+    text = (_preamble(header, netlist, includes, itune, "rodquad filter node capacitance")
+            + "\n" + FILTER_DECK.substitute(sources="\n".join(sources), saves=" ".join(saves),
+                                            runs="".join(runs)))
+    _run(folder, stem, text)
+
+    gm_frequency, gm = own_gm
+    capacitance = {}
+    for node, (_, _, self_loaded) in NODES.items():
+        frequency, differential = read_vectors(Path(folder) / f"{stem}_{node}.raw",
+                                               ["frequency", "vd"])
+        frequency = np.asarray(frequency).real
+        admittance = 2.0 / np.asarray(differential)
+        own = None
+        if self_loaded:
+            points = np.log(frequency)
+            own = (np.interp(points, np.log(gm_frequency), gm.real)
+                   + 1j * np.interp(points, np.log(gm_frequency), gm.imag))
+        try:
+            capacitance[node] = node_capacitance(frequency, admittance, own)
+        except MeasurementError as error:
+            raise MeasurementError(f"{stem} {node}: {error}") from None
+    return capacitance, low
+
+
+def characterise(folder, header, netlist, project_root, large_signal=True, ends=None):
+    """OTA and node parameters of the filter at I_min, I_nom and I_max at one corner.
+
+    Without large_signal the pairs' tanh and the noise are left out, which leaves what the
+    small-signal equations need. ends narrows the tuning currents, such as ("nom",).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise MeasurementError(f"{path} is missing")
+    _check_netlist(netlist)
+
+    result = {}
+    if os.environ.get("SIGNOFF_CORNER"):
+        result["corner"] = os.environ["SIGNOFF_CORNER"]
+    for end, itune in tuning_currents(project_root).items():
+        if ends is not None and end not in ends:
+            continue
+        figures, own_gm = characterise_ota(folder, header, netlist, itune, f"ota_{end}",
+                                           large_signal)
+        nodes, low = characterise_nodes(folder, header, netlist, project_root, itune,
+                                        f"nodes_{end}", figures["pole_s"], own_gm)
+
+        # the lower node frequency must lie well above the cutoff of biquad 1
+        cutoff = figures["transconductance_s"] / (2 * np.pi * np.sqrt(nodes["mid1"] * nodes["out1"]))
+        if low < CUTOFF_CLEARANCE * cutoff:
+            raise MeasurementError(f"nodes_{end}: read at {low:.3g} Hz, under {CUTOFF_CLEARANCE:g} "
+                                   f"times the cutoff of {cutoff:.3g} Hz")
+        result[end] = {"itune_a": itune, **figures, "nodes_f": nodes}
+    return result
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m rodquad.characterise",
+        description="Characterises the filter at the corner of a signoff run folder of a deck "
+                    "bench (its run.sp and cells.spice), outside signoff.")
+    parser.add_argument("run", help="run folder, such as build/char_tt/spec/cutoff/tt")
+    parser.add_argument("--out", default="build/characterise", help="folder for decks and raw files")
+    args = parser.parse_args(argv)
+
+    run = Path(args.run)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        lines = (run / "run.sp").read_text().splitlines()
+    except OSError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    ends = [index for index, line in enumerate(lines) if line.startswith(".param vdd=")]
+    if not ends:
+        print(f"characterise: {run / 'run.sp'} sets no vdd", file=sys.stderr)
+        return 1
+    (out / "header.spice").write_text("\n".join(lines[:ends[0] + 1]) + "\n")
+
+    # signoff's start-up file (ngbehavior and the like) sits in the spice folder of its output
+    init = run.resolve().parents[2] / "spice"
+    if "SPICE_USERINIT_DIR" not in os.environ and (init / ".spiceinit").is_file():
+        os.environ["SPICE_USERINIT_DIR"] = str(init)
+    os.environ.setdefault("SIGNOFF_CORNER", run.name)
+    try:
+        result = characterise(out, out / "header.spice", run / "cells.spice", Path.cwd())
+    except MeasurementError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    print(json.dumps(result, indent=2))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,203 @@
+import argparse
+import csv
+import json
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from rodquad import MeasurementError, spectrum
+from rodquad.model import CURRENTS, Filter, interpolate, tuned
+from rodquad.model_bench import transistor_hd3
+
+AMPLITUDES_VPP = (0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.6, 2.4)
+TONES = (0.01, 0.03, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0)      # of the cutoff
+LIMIT_DBC = -40.0
+STEPS = 1000                                             # a period, for the long sweeps
+COLUMNS = ("corner", "itune_na", "cutoff_hz", "grouping", "sweep", "tone_hz", "amplitude_vpp",
+           "hd3_dbc", "source")
+
+
+def model_at(table, key, grouping="linearized"):
+    """The model at I_min or I_max as characterised, or tuned to 100 kHz for I_nom."""
+    if key == "nom":
+        model, current = tuned(table, grouping=grouping)
+        return model, current
+    ota, nodes = interpolate(table, table[key]["itune_a"])
+    return Filter(ota, nodes, grouping), table[key]["itune_a"]
+
+
+def settle_periods(tone_hz, cutoff_hz):
+    """Periods to settle before the read, about 16 time constants of the Q 1.3 pair."""
+    return 2 + int(np.ceil(20.0 * tone_hz / cutoff_hz))
+
+
+def _hd3(job):
+    table, key, grouping, amplitude_vpp, tone_hz = job
+    model, _ = model_at(table, key, grouping)
+    return model.hd3(amplitude_vpp / 2, tone_hz, settle=settle_periods(tone_hz, model.cutoff_hz()),
+                     steps_per_period=STEPS)["hd3_dbc"]
+
+
+def _im3(job):
+    table, amplitude_vpp = job
+    model, _ = model_at(table, "nom")
+    # one period of 2 kHz to settle, four to read
+    time, wave = model.waveform(amplitude_vpp / 2, 10e3, periods=25, steps_per_period=STEPS,
+                                second_tone_hz=12e3)
+    return spectrum.intermodulation_dbc(time, wave, 10e3, 12e3, 2e3, 4)
+
+
+def model_rows(corner, table, pool):
+    """HD3 against amplitude (tone at a tenth of the cutoff) and against tone frequency
+    (100 mVpp), at I_min, I_nom and I_max, and the conventional grouping at I_nom."""
+    jobs, places = [], []
+    for key in CURRENTS:
+        for grouping in ("linearized", "conventional") if key == "nom" else ("linearized",):
+            model, current = model_at(table, key, grouping)
+            cutoff = model.cutoff_hz()
+            for amplitude in AMPLITUDES_VPP:
+                jobs.append((table, key, grouping, amplitude, cutoff / 10))
+                places.append((corner, current * 1e9, cutoff, grouping, "amplitude", cutoff / 10,
+                               amplitude))
+            for share in TONES:
+                jobs.append((table, key, grouping, 0.1, share * cutoff))
+                places.append((corner, current * 1e9, cutoff, grouping, "tone", share * cutoff, 0.1))
+    rows = [(*place, hd3, "model") for place, hd3 in zip(places, pool.map(_hd3, jobs))]
+    model, current = model_at(table, "nom")
+    for amplitude, im3 in zip((0.05, 0.1, 0.2), pool.map(_im3, [(table, a) for a in (0.05, 0.1, 0.2)])):
+        rows.append((corner, current * 1e9, model.cutoff_hz(), "linearized", "im3 10 and 12 kHz", 10e3,
+                     amplitude, im3, "model"))
+    return rows
+
+
+def _transistor(job):
+    folder, header, netlist, stem, values = job
+    # each point runs in a folder of its own, because the deck names its raw files
+    folder = Path(folder) / stem
+    folder.mkdir(exist_ok=True)
+    return transistor_hd3(folder, header, netlist, stem=stem, **values)
+
+
+def transistor_rows(runs, pool):
+    """A few transistor points beside the model's lines, each with the model at its own
+    tuning current and tone."""
+    points = []
+    for corner in ("tt", "ss_cold"):
+        if corner in runs:
+            points += [(corner, "nom", {}), (corner, "nom", {"tone": 50e3})]
+    if "tt" in runs:
+        table = runs["tt"]["table"]
+        model, current = model_at(table, "max")
+        points.append(("tt", "max", {"tone": round(model.cutoff_hz() / 10, -2), "searches": 0,
+                                     "inom": table["max"]["itune_a"]}))
+    # a point's cutoff is 100 kHz where the transistors searched for it, else the model's
+    cutoffs = [100e3 if key == "nom" else model_at(runs[corner]["table"], key)[0].cutoff_hz()
+               for corner, key, _ in points]
+
+    jobs = []
+    for index, (corner, key, values) in enumerate(points):
+        run = runs[corner]
+        jobs.append((run["folder"], run["header"], run["netlist"], f"records_{index}", values))
+    rows = []
+    for (corner, key, values), cutoff, (hd3, current) in zip(points, cutoffs, pool.map(_transistor, jobs)):
+        tone = float(values.get("tone", 10e3))
+        ota, nodes = interpolate(runs[corner]["table"], current)
+        model = Filter(ota, nodes)
+        model = model.hd3(0.05, tone, settle=settle_periods(tone, model.cutoff_hz()),
+                          steps_per_period=STEPS)["hd3_dbc"]
+        rows.append((corner, current * 1e9, cutoff, "linearized", "point", tone, 0.1, hd3, "transistors"))
+        rows.append((corner, current * 1e9, cutoff, "linearized", "point", tone, 0.1, model, "model"))
+    return rows
+
+
+def offset_sigma_mv(values):
+    """The sigma of one OTA's offset from a values.csv of the ota_offset bench's run."""
+    try:
+        with open(values, newline="") as handle:
+            found = [row for row in csv.DictReader(handle)
+                     if row.get("row") == "ota_offset_sigma" and "sigma" in row.get("where", "")]
+    except OSError as error:
+        raise MeasurementError(f"{values}: {error}") from None
+    if len(found) != 1:
+        raise MeasurementError(f"{values} holds no sigma of ota_offset_sigma")
+    return float(found[0]["value"])
+
+
+def summary_rows(runs, ota_sigma_mv):
+    """Offset and noise of the model at 100 kHz, a row each and corner."""
+    rows = []
+    for corner, run in runs.items():
+        model, current = tuned(run["table"])
+        # The bench reads the differential output of one OTA, twice its gate offset.
+        rows.append((corner, "output offset sigma", model.output_offset_sigma(ota_sigma_mv / 2), "mV"))
+        rows.append((corner, "output noise, 100 Hz to 1 MHz", model.noise_uvrms(), "uVrms"))
+        rows.append((corner, "tuning current for 100 kHz", current * 1e9, "nA"))
+        rows.append((corner, "cutoff at I_min", model_at(run["table"], "min")[0].cutoff_hz() / 1e3, "kHz"))
+        rows.append((corner, "cutoff at I_max", model_at(run["table"], "max")[0].cutoff_hz() / 1e3, "kHz"))
+    return rows
+
+
+def find_runs(folder):
+    """Parameters, header and cells of each corner's model bench run under folder."""
+    runs = {}
+    for params in sorted(Path(folder).glob("**/model/*/params.json")):
+        run = params.parent
+        header, netlist = run / "header.spice", run / "cells.spice"
+        if not (header.exists() and netlist.exists()):
+            raise MeasurementError(f"{run} lacks its header or cells")
+        runs[run.name] = {"table": json.loads(params.read_text()), "folder": run.resolve(),
+                          "header": header.resolve(), "netlist": netlist.resolve()}
+    if not runs:
+        raise MeasurementError(f"no model bench run under {folder}")
+    return runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rodquad.records")
+    parser.add_argument("runs", help="folder of a `signoff sim ... model` run")
+    parser.add_argument("offset", help="values.csv of a `signoff sim ... ota_offset` run with samples")
+    parser.add_argument("output", help="folder for hd3.csv and summary.csv")
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    try:
+        runs = find_runs(args.runs)
+        summary = summary_rows(runs, offset_sigma_mv(args.offset))
+        with ProcessPoolExecutor(args.jobs) as pool:
+            rows = transistor_rows(runs, pool)
+            for corner, run in runs.items():
+                rows += model_rows(corner, run["table"], pool)
+    except MeasurementError as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    output = Path(args.output)
+    output.mkdir(parents=True, exist_ok=True)
+    with open(output / "hd3.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        writer.writerows(rows)
+    with open(output / "summary.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(("corner", "figure", "value", "unit"))
+        writer.writerows(summary)
+    for corner, figure, value, unit in summary:
+        print(f"{corner}: model {figure} {value:.4g} {unit}")
+
+    for corner in runs:
+        for current in sorted({row[1] for row in rows if row[0] == corner and row[4] == "amplitude"}):
+            for grouping in ("linearized", "conventional"):
+                line = [row for row in rows if row[:2] == (corner, current) and row[3] == grouping
+                        and row[4] == "amplitude"]
+                reached = [row[6] for row in line if row[7] > LIMIT_DBC]
+                if line:
+                    print(f"{corner}, {current:.4g} nA, {grouping}: model HD3 over {LIMIT_DBC:g} dBc "
+                          + (f"from {min(reached):g} Vpp" if reached else f"nowhere up to {AMPLITUDES_VPP[-1]:g} Vpp"))
+    for row in rows:
+        if row[4] in ("point", "im3 10 and 12 kHz"):
+            print(" ".join(f"{value:.4g}" if isinstance(value, float) else str(value) for value in row))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -46,7 +46,14 @@ and ff_hot (ff, 1.98 V, 85 C, passives low).
 | cm_pm_high, CM loop phase margin at I_max | at least 55 deg | 65.6 deg | 66.6 deg | 64.5 deg |
 | startup, CM error after a supply ramp | at most 20 mV | 1.4 mV | 2.8 mV | 5.9 mV |
 | power at 100 kHz cutoff, 1.8 V | at most 7 uW | 5.31 uW | | |
-| model_agreement | at most 3 dB | not built | | |
+| model_agreement, model HD3 against the transistors (model) | at most 3 dB | 1.29 dB | 0.84 dB | 0.96 dB |
+| model_hd3_200, 200 mVpp at 10 kHz (model) | at most -40 dBc (stretch) | -72.1 dBc | -69.4 dBc | -75.1 dBc |
+
+Every row above comes from the transistors except the two marked model, which come from the
+Python model with the OTA characterised at the same corner. The model's HD3 at 100 mVpp reads
+-84.2, -81.5 and -87.2 dBc against -82.9, -80.6 and -86.2 dBc for its own transistor run.
+The datasheet (doc/datasheet.md) gives every figure with its condition and source, and the
+curves.
 
 The project adds five rows of its own on fixed-seed mismatch samples at tt. Each sample
 must hold.
@@ -58,6 +65,11 @@ must hold.
 | offset_gain_max, 30 samples | at most 1 dB | -0.018 to 0.008 dB |
 | offset_gain_min, 30 samples | at least -1 dB | -0.44 to -0.19 dB |
 | function_mismatch, two tones, 10 samples | at least 40 dB | 64.9 to 68.8 dB |
+
+Two more rows of its own hold the model. model_fc, the model's cutoff at I_nom from small-signal
+readings alone (85 to 115 kHz at tt), reads 97.2 kHz and catches the planted fault
+pair_sizing. ota_offset_sigma prints the input offset of one OTA over 30 samples at tt
+(2.42 mV), which the model carries to the output, and has no limit of its own.
 
 Biquad 2 has its own configuration of kind analog, signoff/rq_bq2.toml. Its drawn layout
 (below) is clean in DRC (KLayout's deck and Magic's full rules) and matches its schematic in
@@ -123,6 +135,8 @@ make margins    # smallest Vds - Vdsat of every device at both tuning ends, each
 make step       # hd3 at T/2000 and T/4000, each corner
 make crossings  # the shortest benches at nine crossings of corner, supply and passives
 make layout-png # doc/rq_bq2_layout.png from the built GDS
+make records    # the model's HD3 sweeps, noise and offset beside a few transistor points
+make datasheet  # records, then the datasheet's transistor figures and its plots in doc/
 ```
 
 The project needs ngspice, Magic, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
@@ -149,7 +163,7 @@ The tuning range is I_nom/20 to 20 I_nom.
 | spice/ | one subcircuit a file: rq_ota, rq_cmfb, rq_bias, rq_bq1, rq_bq2, rq_filter |
 | benches/ | ngspice testbenches, one a figure group, and the crossing corners |
 | layout/ | Magic script of biquad 2 and the script of its picture |
-| rodquad/ | raw-file reader and extractors that the benches call as post steps |
+| rodquad/ | raw-file reader, extractors that the benches call as post steps, the model, its characterisation and its records |
 | signoff/ | sign-off configurations (the filter, biquad 2), the locked limits and the pending list |
 | tests/ | extractor tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review and failure log |
+| doc/ | datasheet and its plots, design review and failure log |

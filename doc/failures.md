@@ -103,3 +103,24 @@ the schematic unless stated otherwise.
   14.4 dB, before and after the fix, because mismatch spreads the output common mode by about
   4 mV sigma a node. The hd3 row runs no mismatch samples, so this does not gate, but a
   sample-by-sample HD3 would need the common-mode error near 1 mV.
+
+## Model
+
+- **Output-node capacitance read low.** Transconductor 2 reads its own output, so at out1 and
+  out2 its Gm0/(1 + j w tau) adds a negative capacitance of about Gm0 tau (0.09 pF at tt and
+  I_nom, 6% of out1) below the folding pole. The characterisation now takes the OTA's
+  measured Gm(jw) off the admittance at those two nodes and reads it an octave apart, at a
+  sixth and a third of the pole frequency. Read far above the pole instead, mid1, mid2 and
+  out1 agree within 0.1 to 1%.
+- **Biquad 2 has more folding-node delay than the OTA bench.** out2 still reads 1 to 2% low
+  after that correction (3.336 against 3.383 pF at tt and I_nom), and mid2, which its own
+  OTA does not read, agrees. The extracted OTAs of biquad 2 carry more folding-node
+  capacitance than the schematic rq_ota that the model is fitted to, which puts their tau
+  near 73 ns against 48 ns. This is inferred from the node readings and was not measured
+  in place. The model therefore understates the excess phase of biquad 2, which matters for
+  Q and hardly for HD3 at 10 kHz.
+- **Model cutoff 1 to 4% low.** The tanh fit gives 2 I_s/V_s about 1% above the AC Gm0, and the
+  model leaves out the extra phase above, so its cutoff at I_nom reads 98.3, 99.7 and
+  96.1 kHz at tt, ss_cold and ff_hot against 100.0 kHz for the transistors at tt. Its HD3
+  search is its own, so it runs at its own tuning current for 100 kHz (147.6 nA at tt
+  against 145.0 nA for the transistors).

@@ -1,0 +1,148 @@
+# Rodquad datasheet
+
+Rodquad is a fourth-order Butterworth gm-C low-pass filter for the low-IF baseband of a
+microwatt receiver, on SKY130. Two linearized biquads (Q 0.541 and 1.307) are built from four
+fully differential folded-cascode OTAs with weak-inversion input pairs and
+differential-difference common-mode feedback. Each transconductor reads (Vin - Vout) on one
+input pair and (Vmid - Vout) on the other, so each pair sees only a small difference signal in
+the passband. One tuning current sets every transconductance, so the cutoff and the power scale
+together from below 10 kHz to above 1 MHz.
+
+```
+           +--------------------- rq_filter ---------------------+
+ INP/INN --+--> rq_bq1 (Q 0.541) --> rq_bq2 (Q 1.307) --> OUTP/OUTN --> 1 pF per side
+           |                                                          (next stage)
+ ITUNE ----+--> rq_bias --- VBN VBNC VBP VBPC to all four OTAs and CMFBs
+ VCM ------+--> CMFB reference of every OTA, and the tail-voltage copies in rq_bias
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | input | differential input, common mode at VCM, MOS gates only |
+| OUTP, OUTN | output | differential output, for 1 pF per side |
+| VCM | input | common-mode reference, 0.9 V, reaches gates only |
+| ITUNE | input | tuning current into an NMOS diode |
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| VCM | | 0.9 | | V |
+| Tuning current ITUNE (I_min, I_nom, I_max) | 7.25 | 145 | 2900 | nA |
+| Load per output side | | 1 | | pF |
+| Source resistance per input side, as tested | | 10 | | kOhm |
+
+I_nom gives a 100 kHz cutoff at the typical corner. The tuning source is tested with 1 GOhm and
+1 pF in parallel.
+
+## Electrical characteristics
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, passives high) and ff_hot (ff,
+1.98 V, 85 C, passives low). "Worst" is the worst of the three corners unless the row says
+otherwise. The sources are:
+
+- **CI**: one run of `signoff run signoff/rodquad.toml` on a clean clone at the closing commit
+  of 2026-12-23, biquad 2 from its extracted layout and the rest from the schematic with
+  estimated wire loads.
+- **datasheet**: `make datasheet`, run once on 2026-12-23 on the same netlists, at tt and
+  ss_cold.
+- **records**: `make records`, run once on 2026-12-23. Figures marked model come from the Python
+  model with the OTA characterised at each corner.
+- **crossings**: `make crossings`, run once on 2026-12-23 at nine crossings of process, supply,
+  temperature and passives.
+
+| Parameter | Condition | Typical (tt) | Worst | Limit | Source |
+|---|---|---|---|---|---|
+| Cutoff (-3 dB) | I_nom | 100.0 kHz | | 85 to 115 kHz | CI |
+| Cutoff at I_min | I_nom/20 | 5.21 kHz | 5.21 kHz, 6.84 kHz over the crossings | at most 10 kHz | CI, crossings |
+| Cutoff at I_max | 20 I_nom | 1713 kHz | 1690 kHz, 1310 kHz over the crossings | at least 1000 kHz | CI, crossings |
+| Highest gain | both tuning ends | -0.001 dB | 0.003 dB | at most 1 dB | CI |
+| Lowest gain to half the cutoff | both tuning ends | -0.39 dB | -0.41 dB | at least -1 dB | CI |
+| Gain at twice the cutoff | both tuning ends | -23.3 dB | -23.2 dB | at most -20 dB | CI |
+| 500 kHz tone under a 10 kHz tone | 50 mVpp each, I_nom | 66.6 dB | 64.8 dB, 64.9 dB over 10 mismatch samples | at least 40 dB | CI |
+| HD3 | 100 mVpp at 10 kHz, 100 kHz cutoff | -82.9 dBc | -80.6 dBc | at most -40 dBc | CI |
+| HD3, model | 200 mVpp at 10 kHz, 100 kHz cutoff | MODEL_HD3_200_TT | MODEL_HD3_200_WORST | at most -40 dBc (stretch) | CI, model |
+| Model HD3 against the transistors | 100 mVpp at 10 kHz | 1.27 dB | 1.27 dB | at most 3 dB | CI, model |
+| Input for -40 dBc HD3 | 10 kHz, 100 kHz cutoff | 0.88 Vpp | 0.75 Vpp (ss_cold) | | datasheet |
+| In-band IM3, model | two tones of 100 mVpp at 10 and 12 kHz | MODEL_IM3_TT | MODEL_IM3_WORST | | records, model |
+| Output noise | 100 Hz to 1 MHz, I_nom, from .noise | 248 uVrms | 289 uVrms | at most 500 uVrms (stretch 300 at tt) | CI |
+| Output noise density | 1 kHz, I_nom | 805 nV/rtHz | 805 nV/rtHz | | datasheet |
+| Output offset, sigma | 30 mismatch samples | 3.23 mV | | at most 8 mV | CI |
+| OTA input offset, sigma | 30 mismatch samples, transconductor 2 connection | 2.42 mV | | | CI |
+| Common-mode error at the outputs | 30 mismatch samples | | 14.2 mV | at most 20 mV | CI |
+| CM loop phase margin | I_min | 79.6 deg | 78.7 deg | at least 55 deg | CI |
+| CM loop phase margin | I_max | 65.6 deg | 64.5 deg, 62.3 deg over the crossings | at least 55 deg | CI, crossings |
+| CM error after a supply ramp | 10 us ramp, worst of I_min, I_nom, I_max | 1.4 mV | 5.9 mV | at most 20 mV | CI |
+| Supply power | 100 kHz cutoff, 1.8 V, tuning current included | 5.31 uW | | at most 7 uW | CI |
+| Supply power | I_min to I_max, 1.8 V | 0.26 to 104 uW | | | datasheet |
+| PSRR | 1 kHz, I_nom | 95.6 dB | 85.7 dB over 30 mismatch samples | | datasheet |
+| CMRR | 1 kHz, I_nom, 30 mismatch samples | 47.1 dB median | 37.0 dB | | datasheet |
+| Group delay | 1 kHz, I_nom | 4.36 us | 4.32 us | | datasheet |
+| Group delay variation | 1 kHz to the cutoff, I_nom | 1.94 us | 1.94 us | | datasheet |
+| Settling of the cutoff | ITUNE step from I_nom/2 to I_nom, to 1% | 32.9 us | 32.9 us | | datasheet |
+| Area of biquad 2 | drawn | 52,495 um^2 | | | CI |
+
+The CMRR of the nominal netlist is 175 dB at tt and means little. Each input pair reads the
+input common mode as a difference signal, so the CMRR is set by how well the gm of pairs A and
+B match, and the mismatch samples give the figure a user should plan with.
+
+## Curves
+
+![Response at the tuning ends](response.png)
+
+The response at I_min, I_nom and I_max, at tt and ss_cold (datasheet). A feedthrough floor of
+about -80 dB at I_min, -71 dB at I_nom and -66 dB at I_max limits the far stopband.
+
+![Cutoff and power against the tuning current](tuning.png)
+
+Cutoff and supply power against the tuning current at tt (datasheet).
+
+![HD3 against the input amplitude](hd3_amplitude.png)
+
+HD3 against the differential input at a tenth of the cutoff, for the linearized grouping of
+this design and for the conventional grouping of the same cells (records, model, every
+corner), with the transistors' HD3 at 10 kHz beside them (datasheet, tt and ss_cold). The
+model has no output swing limit. The transistors leave it above about 0.8 Vpp, where the
+common-mode loop runs out of range first (12 mV of CM excursion at tt and 27 to 30 mV at
+ss_cold from 0.8 Vpp up).
+
+![HD3 against the tone frequency](hd3_tone.png)
+
+HD3 against the tone frequency over the cutoff at 100 mVpp, at I_min, I_nom and I_max and for
+the conventional grouping (records, model, tt), with transistor points at 10 and 50 kHz at
+I_nom and at a tenth of the cutoff at I_max.
+
+![Output noise density](noise.png)
+
+Differential output noise density at I_nom, at tt and ss_cold (datasheet).
+
+![Layout of biquad 2](rq_bq2_layout.png)
+
+Biquad 2 as drawn (52,495 um^2). The plots are generated by `python3 -m rodquad.plots` within
+`make datasheet`, and the layout picture by `make layout-png`.
+
+## Model
+
+The model (rodquad/model.py) integrates the state equations of the two biquads. Each
+transconductor is two tanh pairs, with their small-signal Gm from an AC run and their V_s
+from a DC sweep, a folding-node pole, an output conductance, an input offset and a white
+noise current. Each node has its total capacitance from AC runs of the whole filter with its
+1 pF load. Every parameter is characterised at I_min, I_nom and I_max at the corner, and
+interpolated in log current between them.
+
+| Figure of the model | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| HD3, 100 mVpp at 10 kHz, 100 kHz cutoff | MODEL_HD3_TT | MODEL_HD3_SS | MODEL_HD3_FF | CI |
+| HD3 of its own transistor run, same condition | -82.9 dBc | -80.6 dBc | -86.2 dBc | CI |
+| Cutoff at I_nom, small-signal readings | 97.2 kHz | 98.4 kHz | 95.0 kHz | CI |
+| Output noise, 100 Hz to 1 MHz, thermal only | MODEL_NOISE_TT | MODEL_NOISE_SS | MODEL_NOISE_FF | records |
+| Output offset sigma, from the OTA sigma | MODEL_OFFSET | | | records |
+
+The model's cutoff is 2 to 5% under the transistors' at I_nom, because it takes one folding
+pole from the schematic OTA and the extracted OTAs of biquad 2 carry more folding-node
+capacitance (failure log, Model). Its HD3 search runs at its own tuning current for 100 kHz.
