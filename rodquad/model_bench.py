@@ -58,10 +58,12 @@ def transistor_deck(header, netlist, **values):
     return "\n".join(deck)
 
 
-def transistor_hd3(folder, header, netlist, stem="hd3", **values):
-    """HD3 of the transistors, read as the hd3 bench reads it, and the tuning current in A.
+def transistor_hd3(folder, header, netlist, stem="hd3", require_rise=True, **values):
+    """HD3 of the transistors, read as the hd3 bench reads it, the tuning current in A and
+    the rise of HD3 at twice the amplitude.
 
-    Without values this is the hd3 row's condition.
+    Without values this is the hd3 row's condition. With require_rise a rise outside
+    12.0 +- 0.5 dB fails.
     """
     deck = folder / f"{stem}.sp"
     deck.write_text(transistor_deck(header, netlist, **values))
@@ -82,8 +84,10 @@ def transistor_hd3(folder, header, netlist, stem="hd3", **values):
         except RawFileError as error:
             raise MeasurementError(str(error)) from None
         readings[level] = spectrum.accept_floor(spectrum.harmonic_distortion(time, vod, tone, PERIODS))
-    spectrum.check_rise(readings["100"]["hd3_dbc"], readings["200"]["hd3_dbc"])
-    return readings["100"]["hd3_dbc"], float(current[1]) * 1e-9
+    rise = readings["200"]["hd3_dbc"] - readings["100"]["hd3_dbc"]
+    if require_rise:
+        spectrum.check_rise(readings["100"]["hd3_dbc"], readings["200"]["hd3_dbc"])
+    return readings["100"]["hd3_dbc"], float(current[1]) * 1e-9, rise
 
 
 def cutoff(folder, header, netlist):

@@ -104,27 +104,32 @@ def _records(root):
     if not rows:
         raise MeasurementError(f"{path} holds no rows")
     for row in rows:
-        for key in ("itune_na", "tone_hz", "amplitude_vpp", "hd3_dbc"):
+        for key in ("itune_na", "cutoff_hz", "tone_hz", "amplitude_vpp", "hd3_dbc"):
             row[key] = float(row[key])
     return rows
 
 
-def _nominal(rows, corner):
-    """The tuning current of the model's 100 kHz line at a corner."""
-    return next(row["itune_na"] for row in rows if row["corner"] == corner
-                and row["grouping"] == "conventional")
+def _end(row):
+    """I_min, I_nom or I_max, by the row's cutoff against 100 kHz."""
+    return "I_min" if row["cutoff_hz"] < 50e3 else "I_max" if row["cutoff_hz"] > 200e3 else "I_nom"
+
+
+def _line(rows, points):
+    if not points:
+        raise MeasurementError("a line of the records is empty")
+    return zip(*sorted(points))
 
 
 def hd3_amplitude(root, path):
     rows = _records(root)
     figure, axes = _figure()
     for corner, style in MODEL_STYLES.items():
-        nominal = _nominal(rows, corner)
         for grouping, colour in (("linearized", "C0"), ("conventional", "C3")):
-            line = sorted((row["amplitude_vpp"], row["hd3_dbc"]) for row in rows
-                          if row["corner"] == corner and row["sweep"] == "amplitude"
-                          and row["grouping"] == grouping and row["itune_na"] == nominal)
-            axes.semilogx(*zip(*line), style, color=colour, label=f"model, {grouping}, {corner}")
+            points = [(row["amplitude_vpp"], row["hd3_dbc"]) for row in rows
+                      if row["corner"] == corner and row["sweep"] == "amplitude"
+                      and row["grouping"] == grouping and _end(row) == "I_nom"]
+            axes.semilogx(*_line(rows, points), style, color=colour,
+                          label=f"model, {grouping}, {corner}")
 
     # transistor HD3 against amplitude from the swing bench
     figures = Path(root) / "figures.csv"
@@ -134,9 +139,9 @@ def hd3_amplitude(root, path):
     except OSError as error:
         raise MeasurementError(f"{figures}: {error}") from None
     for corner, marker in TRANSISTOR_MARKERS.items():
-        points = sorted((int(row["figure"].split("_")[1]) / 1e3, float(row["value"]))
-                        for row in swing if row["corner"] == corner)
-        axes.semilogx(*zip(*points), marker, color="k", fillstyle="none",
+        points = [(int(row["figure"].split("_")[1]) / 1e3, float(row["value"]))
+                  for row in swing if row["corner"] == corner]
+        axes.semilogx(*_line(rows, points), marker, color="k", fillstyle="none",
                       label=f"transistors, {corner}")
     axes.axhline(-40, color="grey", linewidth=0.8)
     axes.set_xlabel("Differential input (Vpp), tone at a tenth of the cutoff")
@@ -150,27 +155,17 @@ def hd3_amplitude(root, path):
 def hd3_tone(root, path):
     rows = _records(root)
     figure, axes = _figure()
-    nominal = _nominal(rows, "tt")
-    for row_filter, colour, label in (
-            (lambda row: row["grouping"] == "linearized" and row["itune_na"] < nominal / 2, "C2", "I_min"),
-            (lambda row: row["grouping"] == "linearized" and row["itune_na"] == nominal, "C0", "I_nom"),
-            (lambda row: row["grouping"] == "linearized" and row["itune_na"] > 2 * nominal, "C1", "I_max"),
-            (lambda row: row["grouping"] == "conventional", "C3", "I_nom, conventional")):
-        line = sorted((row["tone_hz"], row["hd3_dbc"]) for row in rows
-                      if row["corner"] == "tt" and row["sweep"] == "tone" and row_filter(row))
-        cutoff = line[-1][0]  # the sweep ends at the cutoff
-        axes.semilogx([tone / cutoff for tone, _ in line], [hd3 for _, hd3 in line], "-",
-                      color=colour, label=f"model, {label}, tt")
+    for end, grouping, colour in (("I_min", "linearized", "C2"), ("I_nom", "linearized", "C0"),
+                                  ("I_max", "linearized", "C1"), ("I_nom", "conventional", "C3")):
+        points = [(row["tone_hz"] / row["cutoff_hz"], row["hd3_dbc"]) for row in rows
+                  if row["corner"] == "tt" and row["sweep"] == "tone" and row["grouping"] == grouping
+                  and _end(row) == end]
+        axes.semilogx(*_line(rows, points), "-", color=colour, label=f"model, {end}, {grouping}, tt")
     for source, marker in (("transistors", "o"), ("model", "x")):
-        points = [row for row in rows if row["sweep"] == "point" and row["source"] == source
-                  and row["corner"] == "tt"]
-        for row in points:
-            scale = 100e3 if row["itune_na"] < 2 * nominal else None
-            if scale is None:
-                scale = max(r["tone_hz"] for r in rows if r["corner"] == "tt" and r["sweep"] == "tone"
-                            and r["itune_na"] > 2 * nominal)
-            axes.semilogx(row["tone_hz"] / scale, row["hd3_dbc"], marker, color="k",
-                          fillstyle="none", label=f"{source} point, tt" if row is points[0] else None)
+        points = [(row["tone_hz"] / row["cutoff_hz"], row["hd3_dbc"]) for row in rows
+                  if row["sweep"] == "point" and row["source"] == source and row["corner"] == "tt"]
+        axes.semilogx(*_line(rows, points), marker, color="k", fillstyle="none",
+                      label=f"{source} points, tt")
     axes.set_xlabel("Tone frequency over the cutoff, 100 mVpp")
     axes.set_ylabel("HD3 (dBc)")
     axes.grid(True, which="both", alpha=0.3)

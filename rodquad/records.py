@@ -16,7 +16,7 @@ TONES = (0.01, 0.03, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0)      # of the cutoff
 LIMIT_DBC = -40.0
 STEPS = 1000                                             # a period, for the long sweeps
 COLUMNS = ("corner", "itune_na", "cutoff_hz", "grouping", "sweep", "tone_hz", "amplitude_vpp",
-           "hd3_dbc", "source")
+           "hd3_dbc", "source", "note")
 
 
 def model_at(table, key, grouping="linearized"):
@@ -64,11 +64,11 @@ def model_rows(corner, table, pool):
             for share in TONES:
                 jobs.append((table, key, grouping, 0.1, share * cutoff))
                 places.append((corner, current * 1e9, cutoff, grouping, "tone", share * cutoff, 0.1))
-    rows = [(*place, hd3, "model") for place, hd3 in zip(places, pool.map(_hd3, jobs))]
+    rows = [(*place, hd3, "model", "") for place, hd3 in zip(places, pool.map(_hd3, jobs))]
     model, current = model_at(table, "nom")
     for amplitude, im3 in zip((0.05, 0.1, 0.2), pool.map(_im3, [(table, a) for a in (0.05, 0.1, 0.2)])):
         rows.append((corner, current * 1e9, model.cutoff_hz(), "linearized", "im3 10 and 12 kHz", 10e3,
-                     amplitude, im3, "model"))
+                     amplitude, im3, "model", ""))
     return rows
 
 
@@ -77,7 +77,7 @@ def _transistor(job):
     # each point runs in a folder of its own, because the deck names its raw files
     folder = Path(folder) / stem
     folder.mkdir(exist_ok=True)
-    return transistor_hd3(folder, header, netlist, stem=stem, **values)
+    return transistor_hd3(folder, header, netlist, stem=stem, require_rise=False, **values)
 
 
 def transistor_rows(runs, pool):
@@ -101,14 +101,19 @@ def transistor_rows(runs, pool):
         run = runs[corner]
         jobs.append((run["folder"], run["header"], run["netlist"], f"records_{index}", values))
     rows = []
-    for (corner, key, values), cutoff, (hd3, current) in zip(points, cutoffs, pool.map(_transistor, jobs)):
+    for (corner, key, values), cutoff, (hd3, current, rise) in zip(points, cutoffs,
+                                                                   pool.map(_transistor, jobs)):
         tone = float(values.get("tone", 10e3))
         ota, nodes = interpolate(runs[corner]["table"], current)
         model = Filter(ota, nodes)
         model = model.hd3(0.05, tone, settle=settle_periods(tone, model.cutoff_hz()),
                           steps_per_period=STEPS)["hd3_dbc"]
-        rows.append((corner, current * 1e9, cutoff, "linearized", "point", tone, 0.1, hd3, "transistors"))
-        rows.append((corner, current * 1e9, cutoff, "linearized", "point", tone, 0.1, model, "model"))
+        # A point is kept whatever its rise, which is written beside it.
+        third = abs(rise - spectrum.RISE_DB) <= spectrum.RISE_TOLERANCE_DB
+        note = f"rise {rise:.2f} dB" + ("" if third else ", outside 12 +- 0.5 dB, not a third-order reading")
+        rows.append((corner, current * 1e9, cutoff, "linearized", "point", tone, 0.1, hd3, "transistors",
+                     note))
+        rows.append((corner, current * 1e9, cutoff, "linearized", "point", tone, 0.1, model, "model", ""))
     return rows
 
 

@@ -52,7 +52,7 @@ and ff_hot (ff, 1.98 V, 85 C, passives low).
 Every row above comes from the transistors except the two marked model, which come from the
 Python model with the OTA characterised at the same corner. The model's HD3 at 100 mVpp reads
 -84.2, -81.5 and -87.2 dBc against -82.9, -80.6 and -86.2 dBc for its own transistor run.
-The datasheet (doc/datasheet.md) gives every figure with its condition and source, and the
+The [datasheet](doc/datasheet.md) gives every figure with its condition and source, and the
 curves.
 
 The project adds five rows of its own on fixed-seed mismatch samples at tt. Each sample
@@ -105,6 +105,16 @@ At I_min the OTA tail node sits above VBN, so the four devices in rq_bias that h
 diode drains at the tail voltage (XM25 to XM28) fall into triode there. They only give up
 their correction of the tail current at that end. The reason for them is in the failure log.
 `make margins` runs the schematic of biquad 2, because device names survive only there.
+
+`make records` runs the model bench at the three corners and the OTA offset bench on 30
+samples, then the model's HD3 against amplitude and tone frequency at I_min, I_nom and I_max,
+in-band IM3 and the conventional grouping, beside five transistor points. `make datasheet`
+runs it, then the transistor figures of the datasheet at tt and ss_cold (PSRR, CMRR, group
+delay, settling after a tuning step, the input for -40 dBc HD3, the response and noise
+density) and the plots. Both ran once on 2026-12-23, and their figures are in the datasheet.
+Of the five transistor points, the one at ss_cold and 50 kHz rises 12.51 dB at twice the
+amplitude, outside 12.0 +- 0.5 dB, so it is listed there and not taken as a third-order
+reading.
 
 `make crossings` runs the cutoff, tune, cmloop and startup benches at nine crossings of
 process, supply, temperature and passives that the three signed corners do not combine

@@ -44,7 +44,7 @@ I_nom gives a 100 kHz cutoff at the typical corner. The tuning source is tested 
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, passives high) and ff_hot (ff,
 1.98 V, 85 C, passives low). "Worst" is the worst of the three corners unless the row says
-otherwise. The sources are:
+otherwise, and a figure from `make datasheet` names its other corner. The sources are:
 
 - **CI**: one run of `signoff run signoff/rodquad.toml` on a clean clone at the closing commit
   of 2026-12-23, biquad 2 from its extracted layout and the rest from the schematic with
@@ -66,12 +66,12 @@ otherwise. The sources are:
 | Gain at twice the cutoff | both tuning ends | -23.3 dB | -23.2 dB | at most -20 dB | CI |
 | 500 kHz tone under a 10 kHz tone | 50 mVpp each, I_nom | 66.6 dB | 64.8 dB, 64.9 dB over 10 mismatch samples | at least 40 dB | CI |
 | HD3 | 100 mVpp at 10 kHz, 100 kHz cutoff | -82.9 dBc | -80.6 dBc | at most -40 dBc | CI |
-| HD3, model | 200 mVpp at 10 kHz, 100 kHz cutoff | MODEL_HD3_200_TT | MODEL_HD3_200_WORST | at most -40 dBc (stretch) | CI, model |
-| Model HD3 against the transistors | 100 mVpp at 10 kHz | 1.27 dB | 1.27 dB | at most 3 dB | CI, model |
+| HD3, model | 200 mVpp at 10 kHz, 100 kHz cutoff | -72.1 dBc | -69.4 dBc | at most -40 dBc (stretch) | CI, model |
+| Model HD3 against the transistors | 100 mVpp at 10 kHz | 1.29 dB | 1.29 dB | at most 3 dB | CI, model |
 | Input for -40 dBc HD3 | 10 kHz, 100 kHz cutoff | 0.88 Vpp | 0.75 Vpp (ss_cold) | | datasheet |
-| In-band IM3, model | two tones of 100 mVpp at 10 and 12 kHz | MODEL_IM3_TT | MODEL_IM3_WORST | | records, model |
+| In-band IM3, model | two tones of 100 mVpp each at 10 and 12 kHz, 100 kHz cutoff | -71.4 dBc | -68.6 dBc | | records, model |
 | Output noise | 100 Hz to 1 MHz, I_nom, from .noise | 248 uVrms | 289 uVrms | at most 500 uVrms (stretch 300 at tt) | CI |
-| Output noise density | 1 kHz, I_nom | 805 nV/rtHz | 805 nV/rtHz | | datasheet |
+| Output noise density | 1 kHz, I_nom | 805 nV/rtHz | 734 nV/rtHz (ss_cold) | | datasheet |
 | Output offset, sigma | 30 mismatch samples | 3.23 mV | | at most 8 mV | CI |
 | OTA input offset, sigma | 30 mismatch samples, transconductor 2 connection | 2.42 mV | | | CI |
 | Common-mode error at the outputs | 30 mismatch samples | | 14.2 mV | at most 20 mV | CI |
@@ -80,11 +80,11 @@ otherwise. The sources are:
 | CM error after a supply ramp | 10 us ramp, worst of I_min, I_nom, I_max | 1.4 mV | 5.9 mV | at most 20 mV | CI |
 | Supply power | 100 kHz cutoff, 1.8 V, tuning current included | 5.31 uW | | at most 7 uW | CI |
 | Supply power | I_min to I_max, 1.8 V | 0.26 to 104 uW | | | datasheet |
-| PSRR | 1 kHz, I_nom | 95.6 dB | 85.7 dB over 30 mismatch samples | | datasheet |
-| CMRR | 1 kHz, I_nom, 30 mismatch samples | 47.1 dB median | 37.0 dB | | datasheet |
-| Group delay | 1 kHz, I_nom | 4.36 us | 4.32 us | | datasheet |
-| Group delay variation | 1 kHz to the cutoff, I_nom | 1.94 us | 1.94 us | | datasheet |
-| Settling of the cutoff | ITUNE step from I_nom/2 to I_nom, to 1% | 32.9 us | 32.9 us | | datasheet |
+| PSRR | 1 kHz, I_nom | 95.6 dB | 96.7 dB (ss_cold), 85.7 dB over 30 mismatch samples at tt | | datasheet |
+| CMRR | 1 kHz, I_nom, 30 mismatch samples at tt | 47.1 dB median | 37.0 dB | | datasheet |
+| Group delay | 1 kHz, I_nom | 4.36 us | 4.32 us (ss_cold) | | datasheet |
+| Group delay variation | 1 kHz to the cutoff, I_nom | 1.94 us | 1.89 us (ss_cold) | | datasheet |
+| Settling of the cutoff | ITUNE step from I_nom/2 to I_nom, output tone within 1% | 32.9 us | 32.4 us (ss_cold) | | datasheet |
 | Area of biquad 2 | drawn | 52,495 um^2 | | | CI |
 
 The CMRR of the nominal netlist is 175 dB at tt and means little. Each input pair reads the
@@ -137,12 +137,34 @@ interpolated in log current between them.
 
 | Figure of the model | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| HD3, 100 mVpp at 10 kHz, 100 kHz cutoff | MODEL_HD3_TT | MODEL_HD3_SS | MODEL_HD3_FF | CI |
+| HD3, 100 mVpp at 10 kHz, 100 kHz cutoff | -84.2 dBc | -81.5 dBc | -87.2 dBc | CI |
 | HD3 of its own transistor run, same condition | -82.9 dBc | -80.6 dBc | -86.2 dBc | CI |
 | Cutoff at I_nom, small-signal readings | 97.2 kHz | 98.4 kHz | 95.0 kHz | CI |
-| Output noise, 100 Hz to 1 MHz, thermal only | MODEL_NOISE_TT | MODEL_NOISE_SS | MODEL_NOISE_FF | records |
-| Output offset sigma, from the OTA sigma | MODEL_OFFSET | | | records |
+| Output noise, 100 Hz to 1 MHz, thermal only | 227 uVrms | 195 uVrms | 267 uVrms | records |
+| Output offset sigma, from the OTA sigma | 3.42 mV | | | records |
 
 The model's cutoff is 2 to 5% under the transistors' at I_nom, because it takes one folding
 pole from the schematic OTA and the extracted OTAs of biquad 2 carry more folding-node
 capacitance (failure log, Model). Its HD3 search runs at its own tuning current for 100 kHz.
+Its noise is thermal only, so it reads under the transistors' .noise (248, 215 and 289 uVrms),
+which holds flicker and the source resistors too. Its offset comes from the 2.42 mV sigma of
+one OTA, and transconductor 1 of each biquad reaches the output.
+
+The transistor points of `make records` stand beside the model at the transistors' own tuning
+current and tone:
+
+| Point | Transistors | Model | Rise of the transistors' HD3 at twice the amplitude |
+|---|---|---|---|
+| tt, 10 kHz, 100 mVpp, 100 kHz cutoff | -82.95 dBc | -83.50 dBc | 12.04 dB |
+| tt, 50 kHz, 100 mVpp, 100 kHz cutoff | -53.71 dBc | -52.85 dBc | 12.04 dB |
+| ss_cold, 10 kHz, 100 mVpp, 100 kHz cutoff | -80.63 dBc | -80.83 dBc | 11.87 dB |
+| ss_cold, 50 kHz, 100 mVpp, 100 kHz cutoff | -51.00 dBc | -50.27 dBc | 12.51 dB |
+| tt, I_max, 167.2 kHz (a tenth of the model's cutoff), 100 mVpp | -88.55 dBc | -86.18 dBc | 11.87 dB |
+
+The ss_cold point at 50 kHz rises 12.51 dB, just outside the 12.0 +- 0.5 dB that marks a clean
+third-order reading, so it is kept and listed here but not taken as a third-order figure. The
+I_max point differs by 2.4 dB, the largest of the five, which fits the extra folding-node delay
+of biquad 2 that the model leaves out. At I_nom the model's HD3 crosses -40 dBc between 0.8 and
+1.2 Vpp at tt and ss_cold and between 1.2 and 1.6 Vpp at ff_hot (steps of the sweep). With the
+conventional grouping of the same cells it is over -40 dBc already at 0.1 Vpp (0.05 Vpp at
+ss_cold).
