@@ -10,7 +10,7 @@ from scipy.interpolate import CubicSpline
 
 from rodquad import MeasurementError, sampled
 from rodquad import response, spectrum
-from rodquad.post import format_value
+from rodquad.post import command_parser, format_value
 from rodquad.raw import read_vectors
 
 SETTLE_TOLERANCE = 0.01        # of the final envelope
@@ -406,6 +406,7 @@ def _group(text):
 
 
 def table(options):
+    """figures.csv from the runs of `make datasheet`."""
     rows = collect(options.root, options.runs)
     with open(options.output, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -418,17 +419,9 @@ def table(options):
 
 # COMMAND LINE
 def parser():
-    top = argparse.ArgumentParser(prog="python3 -m rodquad.datasheet",
-                                  description="Datasheet figures from the raw files of a "
-                                              "bench in $SIGNOFF_DIR, or their table.")
-    commands = top.add_subparsers(dest="command", required=True)
-
-    def command(name, handler):
-        sub = commands.add_parser(name, help=handler.__doc__.splitlines()[0],
-                                  description=handler.__doc__,
-                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-        sub.set_defaults(handler=handler)
-        return sub
+    top, command = command_parser("python3 -m rodquad.datasheet",
+                                  "Datasheet figures from the raw files of a bench in "
+                                  "$SIGNOFF_DIR, or their table.")
 
     sub = command("rejection", rejection)
     sub.add_argument("--at", type=float, default=1e3, help="frequency read, in Hz")
@@ -448,12 +441,11 @@ def parser():
     sub.add_argument("--low", type=float, default=100.0, help="band start in Hz")
     sub.add_argument("--high", type=float, default=1e6, help="band end in Hz")
 
-    sub = commands.add_parser("table", help="figures.csv from the runs of `make datasheet`")
+    sub = command("table", table)
     sub.add_argument("root", help="folder of the datasheet runs")
     sub.add_argument("runs", nargs="+", type=_group,
                      help="OUT:CORNER,CORNER for each signoff output folder under root")
     sub.add_argument("--output", required=True, help="CSV file written")
-    sub.set_defaults(handler=table)
     return top
 
 

@@ -226,10 +226,9 @@ def format_value(value):
                                       fractional=False, trim="-")
 
 
-def parser():
-    top = argparse.ArgumentParser(prog="python3 -m rodquad.post",
-                                  description="Reads the raw files of a bench from "
-                                              "$SIGNOFF_DIR and prints its figures.")
+def command_parser(prog, description):
+    """A parser of subcommands and the function that adds one, its help from a handler."""
+    top = argparse.ArgumentParser(prog=prog, description=description)
     commands = top.add_subparsers(dest="command", required=True)
 
     def command(name, handler):
@@ -238,6 +237,13 @@ def parser():
                                   formatter_class=argparse.RawDescriptionHelpFormatter)
         sub.set_defaults(handler=handler)
         return sub
+
+    return top, command
+
+
+def parser():
+    top, command = command_parser("python3 -m rodquad.post", "Reads the raw files of a bench "
+                                  "from $SIGNOFF_DIR and prints its figures.")
 
     sub = command("hd3", hd3)
     sub.add_argument("--f0", type=float, default=10e3, help="tone frequency in Hz")

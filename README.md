@@ -83,8 +83,9 @@ cutoff bench also prints the natural frequency and Q of each biquad. At tt they 
 99.2 kHz and 0.543 for biquad 1 and 99.4 kHz and 1.320 for biquad 2, against a Q of 0.541
 and 1.307 for the Butterworth response.
 
-`.ci/run` on a clean clone took 142 s on 8 cores for that run (both configurations, their
-faults and the extractor tests).
+`.ci/run` on a clean clone took 208 s on 8 cores for that run (both configurations, their
+faults and the extractor tests). Both configurations end SIGNOFF PASS, and `signoff/pending`
+is empty.
 
 The same table comes out of any run with
 `python3 -m rodquad.results build/signoff/rodquad/spec/values.csv`. Items not built or not
