@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 
 
@@ -22,3 +24,17 @@ def write_raw(path, plotname, vectors, complex_data=False):
     with open(path, "wb") as handle:
         handle.write(("\n".join(lines) + "\n").encode("ascii"))
         handle.write(table.astype("<f8").tobytes())
+
+
+LINE = re.compile(r"^[a-z0-9_]+ = -?\d+(\.\d+)?$")
+
+
+def run_step(main, folder, monkeypatch, capsys, *argv):
+    """Run a post step's main in folder and return exit code, figures and stderr."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = main(list(argv))
+    output = capsys.readouterr()
+    lines = output.out.splitlines()
+    assert all(LINE.match(line) for line in lines), lines
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    return code, figures, output.err

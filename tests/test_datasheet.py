@@ -1,29 +1,20 @@
-import re
 
 import numpy as np
 import pytest
 from scipy import signal
 
-from rawfile import write_raw
+from rawfile import run_step, write_raw
 from rodquad import MeasurementError
 from rodquad.datasheet import (collect, common_mode_excursion, crossing_amplitude,
                                delay_figures, envelope, gain_at, integrated_noise, main,
                                rejection_db, settling, step_start, supply_power, unit_of)
 
-LINE = re.compile(r"^[a-z0-9_]+ = -?\d+(\.\d+)?$")
 FC = 100e3
 QUALITIES = (0.541, 1.307)  # fourth-order Butterworth sections
 
 
 def run(folder, monkeypatch, capsys, *argv):
-    """Run a post step in folder and return exit code, figures and stderr."""
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = main(list(argv))
-    output = capsys.readouterr()
-    lines = output.out.splitlines()
-    assert all(LINE.match(line) for line in lines), lines
-    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
-    return code, figures, output.err
+    return run_step(main, folder, monkeypatch, capsys, *argv)
 
 
 def butterworth(frequency, fc=FC, gain=1.0):

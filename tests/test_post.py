@@ -1,5 +1,4 @@
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -9,24 +8,16 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from rawfile import write_raw
+from rawfile import LINE, run_step, write_raw
 from rodquad.post import format_value, main
 
 ROOT = Path(__file__).parent.parent
-LINE = re.compile(r"^[a-z0-9_]+ = -?\d+(\.\d+)?$")
 OTA_NODES = ["v(mid1p)", "v(mid1n)", "v(out1p)", "v(out1n)",
              "v(mid2p)", "v(mid2n)", "v(outp)", "v(outn)"]
 
 
 def run(folder, monkeypatch, capsys, *argv):
-    """Run the post step in folder and return exit code, figures and stderr."""
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    code = main(list(argv))
-    output = capsys.readouterr()
-    lines = output.out.splitlines()
-    assert all(LINE.match(line) for line in lines), lines
-    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
-    return code, figures, output.err
+    return run_step(main, folder, monkeypatch, capsys, *argv)
 
 
 def lowpass(order, fc, gain=1.0, start=10.0, stop=1e8):
