@@ -14,10 +14,6 @@ Itune tsup itune {itune}
 Rtune itune 0 1g
 Ctune itune 0 1p
 
-* COMMON-MODE REFERENCE
-Vref vref 0 0.9
-Rcm vref vcm 10k
-
 * INPUT SOURCES AND THEIR IMPEDANCE
 Vinp sinp 0 dc 0.9 ac 0.5
 Vinn sinn 0 dc 0.9 ac 0.5 180
@@ -25,8 +21,8 @@ Rinp sinp inp 10k
 Rinn sinn inn 10k
 
 * BIQUAD, BIAS AND NEXT-STAGE LOAD
-Xbias itune vcm vbn vbnc vbp vbpc vdd 0 rq_bias
-Xdut inp inn outp outn vcm vbn vbnc vbp vbpc vdd 0 rq_bq2
+Xbias itune inp inn vbn vbnc vbp vbpc vdd 0 rq_bias
+Xdut inp inn outp outn vbn vbnc vbp vbpc vdd 0 rq_bq2
 XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 

@@ -3,6 +3,7 @@ rodquad cutoff at the nominal tuning current
 .include tuning.inc
 .include frontend.inc
 .param itune={itune_nom}
+.param cm_offset=0
 
 * SUPPLIES AND TUNING CURRENT
 * The tuning source has a supply of its own, so Vdd carries the filter's current alone.
@@ -10,8 +11,9 @@ Vdd vdd 0 {vdd}
 Vtsup tsup 0 {vdd}
 Itune tsup itune {itune}
 
-Vinp sinp 0 dc 0.9 ac 0.5
-Vinn sinn 0 dc 0.9 ac 0.5 180
+* cm_offset moves the input common mode from 0.9 V.
+Vinp sinp 0 dc {0.9 + cm_offset} ac 0.5
+Vinn sinn 0 dc {0.9 + cm_offset} ac 0.5 180
 
 .control
 set num_threads=1

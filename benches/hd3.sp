@@ -7,6 +7,7 @@ rodquad third harmonic at 10 kHz, 100 kHz cutoff
 .param amp=50m
 .csparam doubled={2*amp}
 .param tone=10k
+.param cm_offset=0
 .param step={1/(2000*tone)}
 .param searches=6
 .csparam tmax={step}
@@ -20,8 +21,9 @@ Vtsup tsup 0 {vdd}
 Itune tsup itune {itune}
 
 * DIFFERENTIAL SINE, amp is the differential peak
-Vinp sinp 0 dc 0.9 ac 0.5 sin(0.9 {amp/2} {tone})
-Vinn sinn 0 dc 0.9 ac 0.5 180 sin(0.9 {-amp/2} {tone})
+* cm_offset moves the input common mode from 0.9 V.
+Vinp sinp 0 dc {0.9 + cm_offset} ac 0.5 sin({0.9 + cm_offset} {amp/2} {tone})
+Vinn sinn 0 dc {0.9 + cm_offset} ac 0.5 180 sin({0.9 + cm_offset} {-amp/2} {tone})
 
 * The harmonic sits near 2 uV on a 0.9 V node, so tolerances are tight and the step is
 * fixed at T/2000. `make step` reruns it at T/4000.

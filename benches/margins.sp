@@ -4,14 +4,15 @@ rodquad saturation margin of every device at both tuning ends
 .include frontend.inc
 .param scale={min_scale}
 .param itune={itune_nom*scale}
+.param cm_offset=0
 
 * SUPPLIES AND TUNING CURRENT
 Vdd vdd 0 {vdd}
 Vtsup tsup 0 {vdd}
 Itune tsup itune {itune}
 
-Vinp sinp 0 dc 0.9
-Vinn sinn 0 dc 0.9
+Vinp sinp 0 dc {0.9 + cm_offset}
+Vinn sinn 0 dc {0.9 + cm_offset}
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ set num_threads=1
 
 * OFFSET AND COMMON MODE FROM A TRANSIENT
 * Read from a transient because a failed operating point falls back to a transient one unseen.
-save outp outn vcm xdut.out1p xdut.out1n xdut.xbq1.midp xdut.xbq1.midn xdut.xbq2.midp xdut.xbq2.midn
+save outp outn inp inn xdut.out1p xdut.out1n xdut.xbq1.midp xdut.xbq1.midn xdut.xbq2.midp xdut.xbq2.midn
 tran 1u 300u 0 2u
 let vod = v(outp) - v(outn)
 let mid1p = v(xdut.xbq1.midp)
@@ -29,8 +29,7 @@ let mid2p = v(xdut.xbq2.midp)
 let mid2n = v(xdut.xbq2.midn)
 let out2p = v(outp)
 let out2n = v(outn)
-let vcm = v(vcm)
-write offset.raw vod mid1p mid1n out1p out1n mid2p mid2n out2p out2n vcm
+write offset.raw vod v(inp) v(inn) mid1p mid1n out1p out1n mid2p mid2n out2p out2n
 
 * RESPONSE OF THE SAME SAMPLE
 ac dec 40 100 10meg

@@ -15,16 +15,15 @@ Ctune itune 0 1p
 
 * REFERENCES
 Vref vref 0 0.9
-Rcm vref vcm 10k
 Rin0 vref in0 10k
 
 * OTA IN THE TRANSCONDUCTOR 2 CONNECTION
 * Pair A reads (IN0 - OUTP) and pair B (OUTN - IN0), so the differential output settles at
 * the input-referred offset, with the sign of an offset added to each pair's input. The load
 * is the biquad 1 middle-node capacitor, which keeps the common-mode loop well damped.
-Xbias itune vcm vbn vbnc vbp vbpc vdd 0 rq_bias
+Xbias itune in0 in0 vbn vbnc vbp vbpc vdd 0 rq_bias
 Xota in0 outp outn in0 outp outn cmc vbn vbnc vbp vbpc vdd 0 rq_ota
-Xcmfb outp outn vcm cmc vbn vdd 0 rq_cmfb
+Xcmfb outp outn in0 in0 cmc vbn vdd 0 rq_cmfb
 XCp outp 0 sky130_fd_pr__cap_mim_m3_1 W=52.97 L=52.97
 XCn outn 0 sky130_fd_pr__cap_mim_m3_1 W=52.97 L=52.97
 

@@ -44,7 +44,7 @@ let itune_na = $itry * 1e9
 echo "itune_na = $&itune_na"
 
 * AMPLITUDES IN mVpp, two periods to settle, eight to read
-save outp outn sinp sinn vcm xdut.out1p xdut.out1n xdut.xbq1.midp xdut.xbq1.midn xdut.xbq2.midp xdut.xbq2.midn
+save outp outn sinp sinn inp inn xdut.out1p xdut.out1n xdut.xbq1.midp xdut.xbq1.midn xdut.xbq2.midp xdut.xbq2.midn
 foreach level 200 400 600 700 800 850 900 950 1000 1200
   let peak = $level * 0.5e-3
   alterparam amp = $&peak
@@ -60,7 +60,7 @@ foreach level 200 400 600 700 800 850 900 950 1000 1200
   let mid2n = v(xdut.xbq2.midn)
   let out2p = v(outp)
   let out2n = v(outn)
-  let vcm = v(vcm)
+  let vcm = (v(inp) + v(inn))/2
   write swing_{$level}.raw vod source mid1p mid1n out1p out1n mid2p mid2n out2p out2n vcm
 end
 .endc

@@ -13,8 +13,8 @@ set sink_w 3.2
 set sink_l 4.5
 set pair_w 4           ;# one of two fingers of a W 8 CMFB pair device
 set pair_l 2
-set load_w 4
-set load_l 4
+set load_w 12
+set load_l 2
 set diode_w 3.14
 set diode_l 4.5
 
@@ -246,7 +246,7 @@ proc ota {yvar xc net} {
 proc cmfb {yvar xc net} {
     upvar $yvar y
     global tail_w tail_l pair_w pair_l load_w load_l diode_w diode_l
-    foreach name {outp outn cmc sense refer tail1 tail2} {
+    foreach name {outp outn refp refn cmc sense refer tail1 tail2} {
         set $name [dict get $net $name]
     }
 
@@ -256,9 +256,9 @@ proc cmfb {yvar xc net} {
         [list nfet $tail_w $tail_l VSS VBN $tail2]]
 
     set finger(1) [list nfet $pair_w $pair_l $tail1 $outp $sense]
-    set finger(2) [list nfet $pair_w $pair_l $tail1 VCM $refer]
+    set finger(2) [list nfet $pair_w $pair_l $tail1 $refp $refer]
     set finger(3) [list nfet $pair_w $pair_l $tail2 $outn $sense]
-    set finger(4) [list nfet $pair_w $pair_l $tail2 VCM $refer]
+    set finger(4) [list nfet $pair_w $pair_l $tail2 $refn $refer]
     set dummy [list nfet $pair_w $pair_l VSS VSS VSS]
     set units [list $dummy]
     foreach index {1 2 3 4 4 3 2 1} { lappend units $finger($index) }
@@ -277,8 +277,8 @@ proc cmfb {yvar xc net} {
 # TRANSISTOR COLUMN
 set xc 45              ;# centre line of the rows
 set y 0
-cmfb y $xc {outp OUTP outn OUTN cmc CMC2 sense cm2.sense refer cm2.refer tail1 cm2.tail1 tail2 cm2.tail2}
-cmfb y $xc {outp MIDP outn MIDN cmc CMC1 sense cm1.sense refer cm1.refer tail1 cm1.tail1 tail2 cm1.tail2}
+cmfb y $xc {outp OUTP outn OUTN refp INP refn INN cmc CMC2 sense cm2.sense refer cm2.refer tail1 cm2.tail1 tail2 cm2.tail2}
+cmfb y $xc {outp MIDP outn MIDN refp INP refn INN cmc CMC1 sense cm1.sense refer cm1.refer tail1 cm1.tail1 tail2 cm1.tail2}
 ota y $xc {inap MIDP inan OUTP inbp OUTN inbn MIDN outp OUTP outn OUTN cmc CMC2
     foldp gm2.foldp foldn gm2.foldn taila gm2.taila tailb gm2.tailb sinkp gm2.sinkp sinkn gm2.sinkn}
 ota y $xc {inap INP inan OUTP inbp OUTN inbn INN outp MIDP outn MIDN cmc CMC1
@@ -287,7 +287,7 @@ ota y $xc {inap INP inan OUTP inbp OUTN inbn INN outp MIDP outn MIDN cmc CMC1
 # SPINES
 # Every net that leaves its channel, or is named at the top, gets a vertical m2 line right
 # of the rows. VSS is the rightmost, so the capacitor plate bar reaches it without crossing.
-set ports {INP INN OUTP OUTN VCM VBN VBNC VBP VBPC VDD VSS}
+set ports {INP INN OUTP OUTN VBN VBNC VBP VBPC VDD VSS}
 set names {MIDP MIDN CMC1 CMC2}
 set channels {}
 set right 0
@@ -297,7 +297,7 @@ dict for {key span} $tracks {
     set right [expr {max($right, [lindex $span 1])}]
 }
 # Quiet nets sit between the four capacitor nets, which also get wider spacing.
-set order {VBN MIDP VBNC MIDN VBP OUTP VBPC OUTN VDD INP CMC1 INN CMC2 VCM}
+set order {VBN MIDP VBNC MIDN VBP OUTP VBPC OUTN VDD INP CMC1 INN CMC2}
 set spine_nets {}
 dict for {net ys} $channels {
     if {([llength $ys] > 1 || $net in $ports || $net in $names) && $net ni $order && $net ne "VSS"} {

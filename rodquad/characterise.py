@@ -208,20 +208,20 @@ Itune tsup itune $itune
 """)
 
 OTA_DECK = Template("""\
-* TUNING SOURCE IMPEDANCE AND COMMON-MODE REFERENCE, as in the filter benches
+* TUNING SOURCE IMPEDANCE, as in the filter benches, and the 0.9 V common mode
 Rtune itune 0 1g
 Ctune itune 0 1p
 Vref vref 0 0.9
 Rcm vref vcm 10k
 
 * OTA, ITS CMFB AND THE BIAS
-Xbias itune vcm vbn vbnc vbp vbpc vdd 0 rq_bias
+Xbias itune vcm vcm vbn vbnc vbp vbpc vdd 0 rq_bias
 Xota inap inan inbp inbn outp outn cmc vbn vbnc vbp vbpc vdd 0 rq_ota
-Xcmfb outp outn vcm cmc vbn vdd 0 rq_cmfb
+Xcmfb outp outn vcm vcm cmc vbn vdd 0 rq_cmfb
 
 * IDEAL DRIVE AND HOLD
-* This bench measures one block, so ideal sources set the pair inputs about VCM and hold
-* both outputs at 0.9 V, which is VCM because VCM reaches gates only.
+* This bench measures one block, so ideal sources set the pair inputs about the 0.9 V
+* common mode on vcm, and hold both outputs there.
 Vda da 0 dc 0 ac 0
 Vdb db 0 dc 0 ac 0
 Einap inap vcm da 0 0.5

@@ -10,6 +10,7 @@ from scipy.interpolate import CubicSpline
 
 from rodquad import MeasurementError, sampled
 from rodquad import response, spectrum
+from rodquad.response import gain_at, rejection_db
 from rodquad.post import command_parser, format_value
 from rodquad.raw import read_vectors
 
@@ -34,26 +35,6 @@ def _transfer(name):
     if np.any(source == 0):
         raise MeasurementError(f"{name}: source is zero at some frequency")
     return frequency.real, output / source
-
-
-# REJECTION
-def gain_at(frequency, transfer, at_hz):
-    """Complex transfer at the sweep point at_hz, which must be in the sweep."""
-    frequency = np.asarray(frequency, dtype=float)
-    index = np.nonzero(np.abs(frequency - at_hz) <= 1e-6 * at_hz)[0]
-    if index.size != 1:
-        raise MeasurementError(f"sweep has no single point at {at_hz:.4g} Hz")
-    value = complex(np.asarray(transfer)[index[0]])
-    if not np.isfinite(value):
-        raise MeasurementError(f"transfer at {at_hz:.4g} Hz is {value}")
-    return value
-
-
-def rejection_db(wanted, unwanted):
-    """How far the unwanted gain lies under the wanted one, in dB."""
-    if wanted == 0 or unwanted == 0:
-        raise MeasurementError("a gain is exactly zero")
-    return float(20.0 * np.log10(abs(wanted) / abs(unwanted)))
 
 
 # GROUP DELAY
@@ -266,8 +247,8 @@ def settle(options):
 def swing(options):
     """HD3 at each amplitude of swing_LEVEL.raw, and where it crosses -40 dBc.
 
-    Each file is a transient with time, vod, source, v(vcm) and the eight OTA
-    outputs. The source amplitude must match the LEVEL in mVpp of the name.
+    Each file is a transient with time, vod, source, vcm (the common mode of the
+    filter's input pins) and the eight OTA outputs. The source amplitude must match the LEVEL in mVpp of the name.
     """
     written = {path.name for path in Path(_path(".")).glob("swing_*.raw")}
     unread = written - {f"swing_{level}.raw" for level in options.levels}

@@ -37,15 +37,16 @@ def output_offset_mv(time, vod, fraction=0.2, stop=None):
     return float(mean * 1e3)
 
 
-def common_mode_error_mv(time, pairs, vcm, at=None):
-    """Largest |(vp + vn)/2 - vcm| over the named output pairs at time at, in mV.
+def common_mode_error_mv(time, pairs, at=None):
+    """Largest |(vp + vn)/2 - reference| over the named output pairs at time at, in mV.
 
-    pairs maps a name to (vp, vn). at defaults to the end of the run. Returns
-    the error and the name of the worst pair.
+    pairs maps a name to (vp, vn, reference), the reference being the common mode
+    that the pair must follow. at defaults to the end of the run. Returns the
+    error and the name of the worst pair.
     """
     if not pairs:
         raise MeasurementError("no output pairs")
-    time, (vcm,) = _run(time, vcm)
+    time, _ = _run(time)
     if at is None:
         at = time[-1]
     span = time[-1] - time[0]
@@ -54,8 +55,8 @@ def common_mode_error_mv(time, pairs, vcm, at=None):
                                f"reach the judging time {at:.4g} s")
 
     errors = {}
-    for name, (positive, negative) in pairs.items():
-        _, (positive, negative) = _run(time, positive, negative)
+    for name, (positive, negative, reference) in pairs.items():
+        _, (positive, negative, reference) = _run(time, positive, negative, reference)
         common = (np.interp(at, time, positive) + np.interp(at, time, negative)) / 2
-        errors[name] = abs(common - np.interp(at, time, vcm)) * 1e3
+        errors[name] = abs(common - np.interp(at, time, reference)) * 1e3
     return worst(errors, "max")

@@ -5,16 +5,17 @@ import sys
 import numpy as np
 
 from rodquad import MeasurementError
-from rodquad import loop, margins, offset, response, spectrum
+from rodquad import cmrange, loop, margins, offset, response, spectrum
 from rodquad.raw import RawFileError, read_vectors
 from rodquad.worst import worst
 
-OTA_OUTPUTS = {  # common-mode pair of each OTA output
-    "mid1": ("v(mid1p)", "v(mid1n)"),
-    "out1": ("v(out1p)", "v(out1n)"),
-    "mid2": ("v(mid2p)", "v(mid2n)"),
-    "out2": ("v(outp)", "v(outn)"),
+OTA_OUTPUTS = {  # common-mode pair of each OTA output, and the input pair that it follows
+    "mid1": ("v(mid1p)", "v(mid1n)", "input"),
+    "out1": ("v(out1p)", "v(out1n)", "input"),
+    "mid2": ("v(mid2p)", "v(mid2n)", "out1"),
+    "out2": ("v(outp)", "v(outn)", "out1"),
 }
+INPUTS = ("v(inp)", "v(inn)")  # filter input, the input of biquad 1
 OUTPUT_ALIASES = ("v(out2p)", "v(out2n)")  # filter output under the name of its OTA
 POSITIONS = (1, 2, 3, 4)
 
@@ -28,17 +29,21 @@ def _sweep(name):
 
 
 def _common_mode(name, at=None):
-    names = ["time", "v(vcm)"] + [node for pair in OTA_OUTPUTS.values() for node in pair]
+    """Worst OTA output common mode against its own biquad's input common mode."""
+    names = (["time"] + list(INPUTS)
+             + [node for positive, negative, _ in OTA_OUTPUTS.values() for node in (positive, negative)])
     try:
-        time, vcm, *nodes = read_vectors(_path(name), names)
+        time, inp, inn, *nodes = read_vectors(_path(name), names)
     except RawFileError as error:
         try:
-            time, vcm, *nodes = read_vectors(_path(name), names[:-2] + list(OUTPUT_ALIASES))
+            time, inp, inn, *nodes = read_vectors(_path(name), names[:-2] + list(OUTPUT_ALIASES))
         except RawFileError:
             raise error from None
-    pairs = {ota: (nodes[2 * index], nodes[2 * index + 1])
-             for index, ota in enumerate(OTA_OUTPUTS)}
-    return offset.common_mode_error_mv(time, pairs, vcm, at)
+    outputs = {ota: (nodes[2 * index], nodes[2 * index + 1])
+               for index, ota in enumerate(OTA_OUTPUTS)}
+    references = {"input": (inp + inn) / 2, "out1": sum(outputs["out1"]) / 2}
+    pairs = {ota: (*outputs[ota], references[OTA_OUTPUTS[ota][2]]) for ota in OTA_OUTPUTS}
+    return offset.common_mode_error_mv(time, pairs, at)
 
 
 # SUBCOMMANDS
@@ -120,10 +125,12 @@ def tune(options):
 def offset_run(options):
     """Output offset and common-mode error from offset.raw.
 
-    offset.raw is a transient with time, vod, v(vcm) and the eight OTA outputs
-    (v(mid1p), v(mid1n), v(out1p), v(out1n), v(mid2p), v(mid2n), and v(outp)
-    and v(outn) or v(out2p) and v(out2n)). vos_mv is the mean of vod over the last fraction of the run and
-    cm_err_mv the largest common-mode error at its end. An optional
+    offset.raw is a transient with time, vod, the filter inputs v(inp) and v(inn)
+    and the eight OTA outputs (v(mid1p), v(mid1n), v(out1p), v(out1n), v(mid2p),
+    v(mid2n), and v(outp) and v(outn) or v(out2p) and v(out2n)). vos_mv is the
+    mean of vod over the last fraction of the run, and cm_err_mv the largest
+    common-mode error at its end, each OTA output against the common mode of its
+    own biquad's input (the filter input for biquad 1, its output for biquad 2). An optional
     offset_ac.raw (AC, frequency and vod) adds its cutoff and gains.
     """
     time, vod = read_vectors(_path("offset.raw"), ["time", "vod"])
@@ -139,20 +146,69 @@ def offset_run(options):
     return figures
 
 
-def startup(options):
-    """Worst common-mode error of startup_min.raw, startup_nom.raw and startup_max.raw.
+def cmin(options):
+    """Input common-mode range at the nominal and highest tuning current.
 
-    Each is a transient with time, v(vcm) and the eight OTA outputs, judged at
-    its own time (--at-min, --at-nom, --at-max).
+    Files cmin_nom_K.raw and cmin_max_K.raw (AC, frequency and vod) hold step K
+    of the input common mode, --start + K --step mV from VCM, for K from 0 to
+    --count - 1. cm_range_mv is the worse of the two currents' ranges: the
+    largest symmetric offset inside which the cutoff stays within --shift of its
+    value at VCM and the tune bench's passband and stop figures hold.
+    """
+    offsets = [options.start + index * options.step for index in range(options.count)]
+    figures, ranges = [], {}
+    for end in ("nom", "max"):
+        steps = []
+        for index in range(options.count):
+            name = f"cmin_{end}_{index}.raw"
+            try:
+                steps.append(cmrange.step_figures(*_sweep(name)))
+            except MeasurementError as error:
+                raise MeasurementError(f"{name}: {error}") from None
+        ranges[end] = cmrange.tracking_range_mv(offsets, steps, shift=options.shift)
+        figures += [(f"range_{end}_mv", ranges[end]),
+                    (f"shift_{end}_pct", cmrange.largest_shift_pct(offsets, steps, 100.0))]
+    value, end = worst(ranges, "min")
+    print(f"cmin: the narrower range is at I_{end}", file=sys.stderr)
+    return [("cm_range_mv", value)] + figures
+
+
+def cmrr(options):
+    """Common-mode rejection at --at Hz from cmrr_dm.raw and cmrr_cm.raw.
+
+    Both are AC runs with frequency, vod and source: the differential source in
+    the first, the common-mode source in the second.
+    """
+    gains = {}
+    for drive in ("dm", "cm"):
+        name = f"cmrr_{drive}.raw"
+        frequency, output, source = read_vectors(_path(name), ["frequency", "vod", "source"])
+        try:
+            gains[drive] = (response.gain_at(frequency.real, output, options.at)
+                            / response.gain_at(frequency.real, source, options.at))
+        except (MeasurementError, ZeroDivisionError) as error:
+            raise MeasurementError(f"{name}: {error}") from None
+    return [("cmrr_db", response.rejection_db(gains["dm"], gains["cm"]))]
+
+
+def startup(options):
+    """Worst common-mode error of the start-up runs, each input case at each current.
+
+    Files startup_CASE_min.raw, startup_CASE_nom.raw and startup_CASE_max.raw,
+    for each CASE of --cases, are transients with time, v(inp), v(inn) and the
+    eight OTA outputs, judged at their own time (--at-min, --at-nom, --at-max)
+    against their own biquad's input common mode.
     """
     errors = {}
-    for end, at in (("min", options.at_min), ("nom", options.at_nom), ("max", options.at_max)):
-        name = f"startup_{end}.raw"
-        try:
-            value, ota = _common_mode(name, at)
-        except MeasurementError as error:
-            raise MeasurementError(f"{name}: {error}") from None
-        errors[f"{name} {ota}"] = value
+    for case in options.cases.split(","):
+        for end, at in (("min", options.at_min), ("nom", options.at_nom),
+                        ("max", options.at_max)):
+            name = f"startup_{case}_{end}.raw"
+            try:
+                value, ota = _common_mode(name, at)
+            except MeasurementError as error:
+                raise MeasurementError(f"{name}: {error}") from None
+            errors[f"{name} {ota}"] = value
     value, where = worst(errors, "max")
     print(f"startup: worst common mode in {where}", file=sys.stderr)
     return [("cm_err_mv", value)]
@@ -259,7 +315,17 @@ def parser():
                      help="final fraction of the run that is averaged")
     sub.add_argument("--stop", type=float, default=None,
                      help="stop time in s that the run must reach")
+    sub = command("cmin", cmin)
+    sub.add_argument("--start", type=float, default=-150.0, help="first offset from VCM in mV")
+    sub.add_argument("--step", type=float, default=25.0, help="offset step in mV")
+    sub.add_argument("--count", type=int, default=13, help="number of steps")
+    sub.add_argument("--shift", type=float, default=0.03,
+                     help="largest cutoff shift against VCM, as a fraction")
+    sub = command("cmrr", cmrr)
+    sub.add_argument("--at", type=float, default=1e3, help="frequency in Hz")
     sub = command("startup", startup)
+    sub.add_argument("--cases", default="held,driven",
+                     help="input cases of the run, separated by commas")
     sub.add_argument("--at-min", type=float, default=10e-3, help="judging time at I_min in s")
     sub.add_argument("--at-nom", type=float, default=500e-6, help="judging time at I_nom in s")
     sub.add_argument("--at-max", type=float, default=35e-6, help="judging time at I_max in s")

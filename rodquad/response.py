@@ -65,7 +65,6 @@ def lowest_gain_db(frequency, transfer, cutoff):
     return float(min(edge, inside.min()) if inside.size else edge)
 
 
-
 def natural_frequency(frequency, transfer):
     """Natural frequency in Hz and Q of a second-order low-pass section.
 
@@ -89,3 +88,22 @@ def natural_frequency(frequency, transfer):
     quality = frequency[pair] / f0 / inverse.imag[pair]
     fraction = (f0 - frequency[pair][0]) / (frequency[pair][1] - frequency[pair][0])
     return f0, float(quality[0] + fraction * (quality[1] - quality[0]))
+
+
+def gain_at(frequency, transfer, at_hz):
+    """Complex transfer at the sweep point at_hz, which must be in the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    index = np.nonzero(np.abs(frequency - at_hz) <= 1e-6 * at_hz)[0]
+    if index.size != 1:
+        raise MeasurementError(f"sweep has no single point at {at_hz:.4g} Hz")
+    value = complex(np.asarray(transfer)[index[0]])
+    if not np.isfinite(value):
+        raise MeasurementError(f"transfer at {at_hz:.4g} Hz is {value}")
+    return value
+
+
+def rejection_db(wanted, unwanted):
+    """How far the unwanted gain lies under the wanted one, in dB."""
+    if wanted == 0 or unwanted == 0:
+        raise MeasurementError("a gain is exactly zero")
+    return float(20.0 * np.log10(abs(wanted) / abs(unwanted)))

@@ -1,11 +1,11 @@
-.subckt rq_bq1 INP INN OUTP OUTN VCM VBN VBNC VBP VBPC VDD VSS
+.subckt rq_bq1 INP INN OUTP OUTN VBN VBNC VBP VBPC VDD VSS
 
 * TRANSCONDUCTORS
 * gm1 reads (IN - OUT), gm2 reads (MID - OUT), both regrouped
 Xgm1 INP OUTP OUTN INN MIDP MIDN CMC1 VBN VBNC VBP VBPC VDD VSS rq_ota
 Xgm2 MIDP OUTP OUTN MIDN OUTP OUTN CMC2 VBN VBNC VBP VBPC VDD VSS rq_ota
-Xcm1 MIDP MIDN VCM CMC1 VBN VDD VSS rq_cmfb
-Xcm2 OUTP OUTN VCM CMC2 VBN VDD VSS rq_cmfb
+Xcm1 MIDP MIDN INP INN CMC1 VBN VDD VSS rq_cmfb
+Xcm2 OUTP OUTN INP INN CMC2 VBN VDD VSS rq_cmfb
 
 * MIDDLE NODE C1, 5.55 pF per side less parasitics
 * Trimmed from W 25.6 with the node parasitics and the folding-node phase in place, which
@@ -20,8 +20,8 @@ XC1n3 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
 XC1n4 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
 
 * OUTPUT NODE C2, 1.62 pF per side less parasitics, trimmed with C1
-XC2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=23.85 L=23.85 $ 1.15 pF
-XC2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=23.85 L=23.85 $ 1.15 pF
+XC2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1.15 pF
+XC2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1.15 pF
 
 * ESTIMATED WIRE LOADS
 Cwire_midp MIDP VSS 15f

@@ -1,10 +1,10 @@
-.subckt rq_bq2 INP INN OUTP OUTN VCM VBN VBNC VBP VBPC VDD VSS
+.subckt rq_bq2 INP INN OUTP OUTN VBN VBNC VBP VBPC VDD VSS
 
 * TRANSCONDUCTORS
 Xgm1 INP OUTP OUTN INN MIDP MIDN CMC1 VBN VBNC VBP VBPC VDD VSS rq_ota
 Xgm2 MIDP OUTP OUTN MIDN OUTP OUTN CMC2 VBN VBNC VBP VBPC VDD VSS rq_ota
-Xcm1 MIDP MIDN VCM CMC1 VBN VDD VSS rq_cmfb
-Xcm2 OUTP OUTN VCM CMC2 VBN VDD VSS rq_cmfb
+Xcm1 MIDP MIDN INP INN CMC1 VBN VDD VSS rq_cmfb
+Xcm2 OUTP OUTN INP INN CMC2 VBN VDD VSS rq_cmfb
 
 * Unit counts are trimmed on the extracted layout. The first 15 and 20 units, sized for
 * 0.3 pF of parasitics a node, gave f0 86.2 kHz and Q 1.525 there (bq2 bench, tt). Sixteen

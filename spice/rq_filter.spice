@@ -1,9 +1,9 @@
 .include rq_bq1.spice
 .include rq_bq2.spice
-.subckt rq_filter INP INN OUTP OUTN VCM ITUNE VDD VSS
-Xbias ITUNE VCM VBN VBNC VBP VBPC VDD VSS rq_bias
-Xbq1 INP INN OUT1P OUT1N VCM VBN VBNC VBP VBPC VDD VSS rq_bq1
-Xbq2 OUT1P OUT1N OUTP OUTN VCM VBN VBNC VBP VBPC VDD VSS rq_bq2
+.subckt rq_filter INP INN OUTP OUTN ITUNE VDD VSS
+Xbias ITUNE INP INN VBN VBNC VBP VBPC VDD VSS rq_bias
+Xbq1 INP INN OUT1P OUT1N VBN VBNC VBP VBPC VDD VSS rq_bq1
+Xbq2 OUT1P OUT1N OUTP OUTN VBN VBNC VBP VBPC VDD VSS rq_bq2
 
 * ESTIMATED WIRE LOADS
 Cwire_out1p OUT1P VSS 20f

@@ -55,39 +55,54 @@ def test_nan_offset_fails():
 
 
 # COMMON MODE
-def pair(common, differential):
-    return common + differential / 2, common - differential / 2
+def pair(common, differential, reference=0.9):
+    return common + differential / 2, common - differential / 2, reference
 
 
 def test_common_mode_error_and_its_node():
     time = np.linspace(0, 1e-3, 101)
-    vcm = np.full_like(time, 0.9)
     pairs = {"mid1": pair(0.9 + 0.010 + 0 * time, 0.2),
              "out1": pair(0.9 - 0.015 + 0 * time, -0.3),
              "mid2": pair(0.9 + 0.002 + 0 * time, 0.1)}
-    value, name = common_mode_error_mv(time, pairs, vcm)
+    value, name = common_mode_error_mv(time, pairs)
     assert (value, name) == (pytest.approx(15.0), "out1")
+    pairs["mid2"] = pair(0.9 + 0.002 + 0 * time, 0.1, reference=0.88)
+    value, name = common_mode_error_mv(time, pairs)
+    assert (value, name) == (pytest.approx(22.0), "mid2")
+
+
+def test_common_mode_error_follows_a_moving_reference():
+    time = np.linspace(0, 1e-3, 101)
+    reference = 0.8 + 0.1 * time / 1e-3
+    pairs = {"mid1": pair(reference + 0.004, 0.2, reference),
+             "out1": pair(reference - 0.003, -0.1, reference)}
+    value, name = common_mode_error_mv(time, pairs, at=0.5e-3)
+    assert (value, name) == (pytest.approx(4.0), "mid1")
 
 
 def test_common_mode_error_at_judging_time():
     time = np.linspace(0, 1e-3, 1001)
     settling = 0.9 - 0.1 * np.exp(-time / 0.1e-3)
     pairs = {"mid1": pair(settling, 0.05), "out1": pair(0.9 + 0 * time, 0.0)}
-    value, name = common_mode_error_mv(time, pairs, 0.9, at=0.2e-3)
+    value, name = common_mode_error_mv(time, pairs, at=0.2e-3)
     assert name == "mid1"
     assert value == pytest.approx(100 * np.exp(-2), rel=1e-3)
-    assert common_mode_error_mv(time, pairs, 0.9)[0] < 0.01
+    assert common_mode_error_mv(time, pairs)[0] < 0.01
 
 
 def test_judging_time_past_run_fails():
     time = np.linspace(0, 1e-3, 101)
     with pytest.raises(MeasurementError, match="judging time"):
-        common_mode_error_mv(time, {"mid1": pair(0.9 + 0 * time, 0.0)}, 0.9, at=2e-3)
+        common_mode_error_mv(time, {"mid1": pair(0.9 + 0 * time, 0.0)}, at=2e-3)
 
 
 def test_nan_common_mode_fails():
     time = np.linspace(0, 1e-3, 101)
-    positive, negative = pair(0.9 + 0 * time, 0.0)
+    positive, negative, reference = pair(0.9 + 0 * time, 0.0)
     negative[3] = np.nan
     with pytest.raises(MeasurementError, match="NaN"):
-        common_mode_error_mv(time, {"mid1": (positive, negative)}, 0.9)
+        common_mode_error_mv(time, {"mid1": (positive, negative, reference)})
+    reference = np.full_like(time, 0.9)
+    reference[5] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        common_mode_error_mv(time, {"mid1": pair(0.9 + 0 * time, 0.0, reference)})

@@ -48,10 +48,12 @@ def write_tone(path, hd3_dbc, amplitude=0.05, noise=0.0):
     write_raw(path, "Transient Analysis", {"time": time, "vod": vod})
 
 
-def write_nodes(path, time, commons, vcm=0.9, vod=None, nodes=OTA_NODES):
-    """A transient with the eight OTA outputs, each pair at its own common mode."""
+def write_nodes(path, time, commons, input_cm=0.9, vod=None, nodes=OTA_NODES):
+    """A transient with the filter inputs at input_cm and the eight OTA outputs, each
+    pair at its own common mode, every pair carrying a differential signal."""
+    signal_in = 0.05 * np.sin(2 * np.pi * 1e3 * time)
     vectors = {"time": time, "vod": np.zeros_like(time) if vod is None else vod,
-               "v(vcm)": np.full_like(time, vcm)}
+               "v(inp)": input_cm + signal_in, "v(inn)": input_cm - signal_in}
     for index, common in enumerate(commons):
         swing = 0.1 * np.sin(2 * np.pi * 1e3 * time + index)
         vectors[nodes[2 * index]] = common + swing
@@ -195,11 +197,32 @@ def test_tune_sweep_short_of_stop_band_fails(tmp_path, monkeypatch, capsys):
 def test_offset(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 10e-3, 10001)
     vod = -4e-3 + 1e-3 * np.sin(2 * np.pi * 1e3 * time) + 0.2 * np.exp(-time / 0.3e-3)
-    write_nodes(tmp_path / "offset.raw", time, [0.905, 0.8875, 0.9, 0.91], vod=vod)
+    write_nodes(tmp_path / "offset.raw", time, [0.905, 0.8875, 0.9, 0.895], vod=vod)
     code, figures, _ = run(tmp_path, monkeypatch, capsys, "offset")
     assert code == 0
     assert figures == {"vos_mv": pytest.approx(-4.0, abs=0.01),
                        "cm_err_mv": pytest.approx(12.5, abs=0.01)}
+
+
+def test_offset_biquad_2_follows_biquad_1(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 10e-3, 10001)
+    write_nodes(tmp_path / "offset.raw", time, [0.905, 0.8875, 0.9, 0.91])
+    code, figures, _ = run(tmp_path, monkeypatch, capsys, "offset")
+    assert code == 0
+    assert figures["cm_err_mv"] == pytest.approx(22.5, abs=0.01)
+
+
+def test_offset_follows_the_input_common_mode(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 10e-3, 10001)
+    write_nodes(tmp_path / "offset.raw", time, [1.0, 1.0, 1.0, 1.0], input_cm=1.0)
+    code, figures, _ = run(tmp_path, monkeypatch, capsys, "offset")
+    assert code == 0
+    assert figures["cm_err_mv"] == pytest.approx(0.0, abs=1e-6)
+
+    write_nodes(tmp_path / "offset.raw", time, [0.9, 0.9, 0.9, 0.9], input_cm=1.0)
+    code, figures, _ = run(tmp_path, monkeypatch, capsys, "offset")
+    assert code == 0
+    assert figures["cm_err_mv"] == pytest.approx(100.0, abs=0.01)
 
 
 def test_offset_with_ac(tmp_path, monkeypatch, capsys):
@@ -226,7 +249,7 @@ def test_offset_with_output_named_after_its_ota(tmp_path, monkeypatch, capsys):
 def test_offset_missing_node_fails(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 10e-3, 101)
     write_raw(tmp_path / "offset.raw", "Transient Analysis",
-              {"time": time, "vod": 0 * time, "v(vcm)": 0.9 + 0 * time})
+              {"time": time, "vod": 0 * time, "v(inp)": 0.9 + 0 * time, "v(inn)": 0.9 + 0 * time})
     code, figures, error = run(tmp_path, monkeypatch, capsys, "offset")
     assert code != 0 and not figures and "v(mid1p)" in error
 
@@ -236,30 +259,51 @@ def test_offset_missing_file_fails(tmp_path, monkeypatch, capsys):
     assert code != 0 and not figures
 
 
-def write_startup(folder, end, stop, at, error_mv):
+def write_startup(folder, name, stop, at, error_mv, input_cm=0.9):
     """Commons that pass at the judging time with error_mv on mid2, then settle."""
     time = np.linspace(0, stop, 2001)
     settle = error_mv * 1e-3 * np.exp(-(time - at) / (0.02 * stop))
-    write_nodes(folder / f"startup_{end}.raw", time,
-                [0.9 + 0 * time, 0.9 + 0 * time, 0.9 - settle, 0.9 + 0.1 * settle])
+    level = input_cm + 0 * time
+    write_nodes(folder / f"startup_{name}.raw", time,
+                [level, level, level - settle, level + 0.1 * settle], input_cm=input_cm)
+
+
+def write_startups(folder, errors, stop_min=12e-3, driven_cm=0.81):
+    """The six start-up runs, errors_mv by name, the driven case at driven_cm."""
+    for case, input_cm in (("held", 0.9), ("driven", driven_cm)):
+        for end, stop, at in (("min", stop_min, 10e-3), ("nom", 600e-6, 500e-6),
+                              ("max", 40e-6, 35e-6)):
+            write_startup(folder, f"{case}_{end}", stop, min(at, stop),
+                          errors.get(f"{case}_{end}", 0.5), input_cm)
 
 
 def test_startup(tmp_path, monkeypatch, capsys):
-    write_startup(tmp_path, "min", 12e-3, 10e-3, 3.0)
-    write_startup(tmp_path, "nom", 600e-6, 500e-6, 7.0)
-    write_startup(tmp_path, "max", 40e-6, 35e-6, 1.0)
+    write_startups(tmp_path, {"held_min": 3.0, "held_nom": 7.0, "driven_max": 5.0})
     code, figures, error = run(tmp_path, monkeypatch, capsys, "startup")
     assert code == 0
     assert figures == {"cm_err_mv": pytest.approx(7.0, rel=1e-3)}
-    assert "startup_nom.raw mid2" in error
+    assert "startup_held_nom.raw mid2" in error
+
+
+def test_startup_worst_in_the_driven_case(tmp_path, monkeypatch, capsys):
+    write_startups(tmp_path, {"held_nom": 7.0, "driven_min": 9.0}, driven_cm=0.99)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "startup")
+    assert code == 0
+    assert figures == {"cm_err_mv": pytest.approx(9.0, rel=1e-3)}
+    assert "startup_driven_min.raw mid2" in error
 
 
 def test_startup_run_short_of_judging_time_fails(tmp_path, monkeypatch, capsys):
-    write_startup(tmp_path, "min", 8e-3, 8e-3, 3.0)
-    write_startup(tmp_path, "nom", 600e-6, 500e-6, 7.0)
-    write_startup(tmp_path, "max", 40e-6, 35e-6, 1.0)
+    write_startups(tmp_path, {"held_nom": 7.0}, stop_min=8e-3)
     code, figures, error = run(tmp_path, monkeypatch, capsys, "startup")
-    assert code != 0 and not figures and "startup_min.raw" in error
+    assert code != 0 and not figures and "startup_held_min.raw" in error
+
+
+def test_startup_missing_case_fails(tmp_path, monkeypatch, capsys):
+    write_startups(tmp_path, {})
+    (tmp_path / "startup_driven_nom.raw").unlink()
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "startup")
+    assert code != 0 and not figures and "startup_driven_nom.raw" in error
 
 
 # CMLOOP
