@@ -6,6 +6,8 @@ RESULTS := build/results
 MAIN_BENCHES := cutoff function hd3
 DATASHEET := build/datasheet
 DATASHEET_BENCHES := rejection delay settle swing response density
+CM_OFFSETS := -0.1,0,0.1
+CM_POINTS := tt cm_offset=-0.1,tt cm_offset=0,tt cm_offset=0.1,ss_cold cm_offset=-0.1,ss_cold cm_offset=0,ss_cold cm_offset=0.1
 CROSSINGS := ss_cold_typ,ff_hot_lowv,ff_hot_lowv_high,ss_cold_low,ff_hot_high,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 
 .PHONY: sim test pytest signoff margins step crossings datasheet layout layout-png clean
@@ -33,13 +35,17 @@ signoff: layout
 	signoff run signoff/rq_bq2.toml || status=1; \
 	exit $$status
 
-# SATURATION MARGINS at both tuning ends, every corner
+# SATURATION MARGINS at both tuning ends, every corner, input common mode 0.9 V and +-100 mV
 margins:
 	@mkdir -p $(RESULTS)
 	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) margins --corner $$corner --schematic > /dev/null || exit 1; \
-	  grep -h "margin" build/signoff/rodquad.sim.margins/spec/margins/$$corner/post.log \
-	    | sed "s/^/$$corner /" | tee $(RESULTS)/margins.$$corner.txt; \
+	  rm -f $(RESULTS)/margins.$$corner.txt; \
+	  for offset in 0 -0.1 0.1; do \
+	    signoff sim $(CONFIG) margins --corner $$corner --schematic --at cm_offset=$$offset \
+	      > /dev/null || exit 1; \
+	    grep -h "margin" build/signoff/rodquad.sim.margins/spec/margins/*/post.log \
+	      | sed "s/^/$$corner cm_offset=$$offset /" | tee -a $(RESULTS)/margins.$$corner.txt; \
+	  done; \
 	done
 
 # HD3 STEP CHECK: T/2000 against T/4000, every corner
@@ -81,7 +87,8 @@ datasheet: records
 	  "samples/rejection:tt_sample_*"
 	$(PYTHON) -m rodquad.plots $(DATASHEET) doc
 
-# RECORDS: the model's long sweeps beside a few transistor points, every corner
+# RECORDS: the model's long sweeps beside a few transistor points, every corner, and the
+# transistors at an input common mode of 0.9 V and +-100 mV
 records: layout
 	@mkdir -p $(RESULTS)
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 \
@@ -90,6 +97,11 @@ records: layout
 	  --out build/records/offset > $(RESULTS)/records_offset.log
 	$(PYTHON) -m rodquad.records build/records/model build/records/offset/spec/values.csv \
 	  build/records -j 6 | tee $(RESULTS)/records.txt
+	signoff sim $(CONFIG) cutoff hd3 cmrr --corner tt,ss_cold --at cm_offset=$(CM_OFFSETS) -j 6 \
+	  --out build/records/cm > $(RESULTS)/records_cm.log
+	$(PYTHON) -m rodquad.results --complete \
+	  --corners "$(CM_POINTS)" \
+	  build/records/cm/spec/values.csv | tee $(RESULTS)/records_cm.md
 
 # LAYOUT OF BIQUAD 2
 # Magic falls back to reading stdin when its script stops on an error, so stdin is closed.

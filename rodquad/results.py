@@ -1,5 +1,6 @@
 import argparse
 import csv
+import statistics
 import sys
 
 from rodquad import MeasurementError
@@ -47,7 +48,8 @@ def corner_table(rows, corners=CORNERS, complete=False):
             if statistic:
                 cells.append(f"{statistic[0]:.4g} (sigma)")
             elif len(values) > 1:
-                cells.append(f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)")
+                cells.append(f"{min(values):.4g} to {max(values):.4g}, median "
+                             f"{statistics.median(values):.4g} ({len(values)} samples)")
             elif values:
                 cells.append(f"{values[0]:.4g}")
             elif complete:

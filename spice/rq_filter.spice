@@ -1,6 +1,8 @@
 .include rq_bq1.spice
 .include rq_bq2.spice
 .subckt rq_filter INP INN OUTP OUTN ITUNE VDD VSS
+* The filter takes its common mode from its input. Every CMFB reads its own biquad's input,
+* and the bias reads the input pins, so no reference voltage enters.
 Xbias ITUNE INP INN VBN VBNC VBP VBPC VDD VSS rq_bias
 Xbq1 INP INN OUT1P OUT1N VBN VBNC VBP VBPC VDD VSS rq_bq1
 Xbq2 OUT1P OUT1N OUTP OUTN VBN VBNC VBP VBPC VDD VSS rq_bq2

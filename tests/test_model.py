@@ -130,7 +130,7 @@ def test_schematic_biquad_is_refused(tmp_path):
 
 def test_flat_biquad_is_accepted(tmp_path):
     flat = tmp_path / "cells.spice"
-    flat.write_text("* rq_bq2, extracted\n.subckt rq_bq2 INP INN OUTP OUTN VCM VBN VBNC VBP VBPC VDD VSS\n"
+    flat.write_text("* rq_bq2, extracted\n.subckt rq_bq2 INP INN OUTP OUTN VBN VBNC VBP VBPC VDD VSS\n"
                     "X0 a INN b VSS sky130_fd_pr__nfet_01v8 w=4 l=2\nC0 a VSS 1f\n.ends\n")
     require_extracted(flat)
 

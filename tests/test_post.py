@@ -193,6 +193,69 @@ def test_tune_sweep_short_of_stop_band_fails(tmp_path, monkeypatch, capsys):
     assert code != 0 and not figures and "tune_max.raw" in error
 
 
+# INPUT COMMON MODE
+def write_cmin(folder, end, shift_per_step, gain=0.99, count=13):
+    """Thirteen steps from -150 mV, the cutoff moving by shift_per_step a 25 mV step."""
+    for index in range(count):
+        fc = 100e3 * (1 + shift_per_step * (index - 6))
+        write_sweep(folder / f"cmin_{end}_{index}.raw", *lowpass(4, fc, gain=gain))
+
+
+def test_cmin(tmp_path, monkeypatch, capsys):
+    write_cmin(tmp_path, "nom", 0.002)
+    write_cmin(tmp_path, "max", 0.007)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "cmin")
+    assert code == 0
+    assert figures["cm_range_mv"] == 100
+    assert figures["range_nom_mv"] == 150 and figures["range_max_mv"] == 100
+    assert figures["shift_nom_pct"] == pytest.approx(0.8, abs=0.05)
+    assert figures["shift_max_pct"] == pytest.approx(2.8, abs=0.05)
+    assert "I_max" in error
+
+
+def test_cmin_picks_the_narrower_end_in_either_order(tmp_path, monkeypatch, capsys):
+    write_cmin(tmp_path, "nom", 0.007)
+    write_cmin(tmp_path, "max", 0.002)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "cmin")
+    assert code == 0
+    assert figures["cm_range_mv"] == 100 and "I_nom" in error
+
+
+def test_cmin_missing_step_fails(tmp_path, monkeypatch, capsys):
+    write_cmin(tmp_path, "nom", 0.002)
+    write_cmin(tmp_path, "max", 0.002, count=12)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "cmin")
+    assert code != 0 and not figures and "cmin_max_12.raw" in error
+
+
+def write_rejection(folder, dm_gain, cm_gain):
+    frequency = np.array([1e3])
+    for drive, gain in (("dm", dm_gain), ("cm", cm_gain)):
+        write_raw(folder / f"cmrr_{drive}.raw", "AC Analysis",
+                  {"frequency": frequency, "vod": np.array([gain * 0.5]),
+                   "source": np.array([0.5 + 0j])}, complex_data=True)
+
+
+def test_cmrr(tmp_path, monkeypatch, capsys):
+    write_rejection(tmp_path, 0.99, 2e-3j)
+    code, figures, _ = run(tmp_path, monkeypatch, capsys, "cmrr")
+    assert code == 0
+    assert figures == {"cmrr_db": pytest.approx(53.89, abs=0.01)}
+
+
+def test_cmrr_of_a_common_mode_gain_above_the_differential_one(tmp_path, monkeypatch, capsys):
+    write_rejection(tmp_path, 0.5, -1.0)
+    code, figures, _ = run(tmp_path, monkeypatch, capsys, "cmrr")
+    assert code == 0
+    assert figures == {"cmrr_db": pytest.approx(-6.02, abs=0.01)}
+
+
+def test_cmrr_missing_frequency_fails(tmp_path, monkeypatch, capsys):
+    write_rejection(tmp_path, 0.99, 2e-3)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "cmrr", "--at", "2e3")
+    assert code != 0 and not figures and "cmrr_dm.raw" in error
+
+
 # OFFSET AND STARTUP
 def test_offset(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 10e-3, 10001)

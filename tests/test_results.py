@@ -22,7 +22,14 @@ def test_samples_give_their_range_in_either_order(tmp_path):
     for text in ("cm,tt sample 1,2.0,mV,schematic\ncm,tt sample 2,9.5,mV,schematic\n",
                  "cm,tt sample 2,9.5,mV,schematic\ncm,tt sample 1,2.0,mV,schematic\n"):
         line = corner_table(read_values(write(tmp_path, text))).splitlines()[2]
-        assert "2 to 9.5 (2 samples)" in line
+        assert "2 to 9.5, median 5.75 (2 samples)" in line
+
+
+def test_samples_give_their_median(tmp_path):
+    text = "".join(f"cmrr,tt sample {index},{value},dB,schematic\n"
+                   for index, value in enumerate((70.0, 56.0, 64.0, 81.0, 60.0), start=1))
+    line = corner_table(read_values(write(tmp_path, text))).splitlines()[2]
+    assert "56 to 81, median 64 (5 samples)" in line
 
 
 def test_sigma_row_is_marked(tmp_path):
