@@ -1,4 +1,7 @@
 PYTHON ?= python3
+# A step piped into tee fails when the step fails.
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/rodquad.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ff_hot
@@ -6,8 +9,8 @@ RESULTS := build/results
 MAIN_BENCHES := cutoff function hd3
 DATASHEET := build/datasheet
 DATASHEET_BENCHES := rejection delay settle swing response density
-CM_OFFSETS := -0.1,0,0.1
-CM_POINTS := tt cm_offset=-0.1,tt cm_offset=0,tt cm_offset=0.1,ss_cold cm_offset=-0.1,ss_cold cm_offset=0,ss_cold cm_offset=0.1
+CM_OFFSETS := -0.1,0.0,0.1
+CM_POINTS := tt cm_offset=-0.1,tt cm_offset=0.0,tt cm_offset=0.1,ss_cold cm_offset=-0.1,ss_cold cm_offset=0.0,ss_cold cm_offset=0.1
 CROSSINGS := ss_cold_typ,ff_hot_lowv,ff_hot_lowv_high,ss_cold_low,ff_hot_high,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 
 .PHONY: sim test pytest signoff margins step crossings datasheet layout layout-png clean

@@ -5,8 +5,9 @@ The plan was read against the requirements before any circuit was drawn, with ea
 worked by hand from the kit's model cards. Every entry below was shown with numbers, and
 the plan was changed as stated. No limit was eased. A second reading of the plan added
 case C1. Cases C2 to C4 and findings S1 and S5 came with the crossings and the drawn
-biquad 2, and findings S2, S3, S4 and S6 with the model. Each entry names the row or run
-that covers it.
+biquad 2, and findings S2, S3, S4 and S6 with the model. A review of the built filter in a
+receiver's conditions added P1 (the input common mode), and a reading of the plan for it
+added B3, B4, B5 and T5. Each entry names the row or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +173,56 @@ that covers it.
      - One OTA's input offset comes from a bench of its own on 30 samples at tt, and the
        model carries it to the output through its small-signal equations.
      - Row ota_offset_sigma (printed, no limit of its own), ``make records``
+   * - P1
+     - With every CMFB referred to VCM, the pairs of transconductor 1 read the input against
+       an output held at VCM, so an input common mode off VCM is a standing differential
+       input. At tt and I_nom the cutoff moved from 100.0 kHz to 64.5 kHz at +50 mV and to
+       4.0 kHz at -150 mV, and the worst CMRR of 30 samples was 37 dB.
+     - high
+     - Every rq_cmfb reads its own biquad's input on its reference pairs (REFP, REFN), so
+       every node of the filter follows the input common mode. The biquads and the filter
+       lose their VCM port.
+     - Row cm_range at every corner: 150 mV, the whole sweep of the cmin bench, at tt,
+       ss_cold and ff_hot. Row cmrr at tt: worst of 30 samples 56.2 dB, median 67.1 dB.
+       Both from ``signoff run`` on signoff/rodquad.toml at the closing commit.
+   * - B3
+     - The CMFB load node sits at VDD less a PMOS Vsg while the pair sources now rise with
+       the input. At +100 mV, ss_cold and I_max about 0.06 V was left across a pair.
+     - high
+     - CMFB loads and CMC mirror devices from W 4 L 4 to W 12 L 2, for a lower Vsg. A level
+       shift of the load node was not needed.
+     - ``make margins`` at 0.9 V and +-100 mV: the CMFB pairs keep 99.9 mV of Vds - Vdsat at
+       +100 mV, ss_cold and I_max (3.8 mV before), and the smallest margin at I_max is
+       25.5 mV (VBN diode halves, -100 mV, ss_cold). Rows cm_range, cm_pm_low and cm_pm_high.
+   * - B4
+     - Headroom is worst at I_max, so a range read at I_nom alone misses the case, and the
+       tail copies in rq_bias, gated by VCM, no longer match OTA tails that sit at the input
+       common mode less Vgs.
+     - medium
+     - The cmin bench runs at I_nom and I_max and prints the worse. The tail copies read the
+       filter's input pins, two on INP over one half of the VBN diode and two on INN over
+       the other, so their drains follow the input and the ripple of a differential input
+       cancels between the halves.
+     - Row cm_range. With the copies on a fixed 0.9 V the range was 100 mV at ss_cold
+       (-2.67% at I_max and -100 mV), and with all four copies on one diode node the hd3
+       bench lost 2.5 dB at tt (failure log).
+   * - B5
+     - Once the outputs follow the input, a start-up error read against VCM counts the
+       driving stage's own common mode (90 mV for a driver at half of 1.62 V or 1.98 V).
+     - medium
+     - The startup bench reads each OTA output against its own biquad's input common mode
+       (the filter input for biquad 1, biquad 1's output for biquad 2), with the input held
+       at 0.9 V and with a driving stage that ramps up with the supply and settles at half
+       of it (0.81, 0.9 and 0.99 V at ss_cold, tt and ff_hot). The worse case is printed.
+     - Row startup at every corner: 1.53, 2.62 and 8.11 mV at tt, ss_cold and ff_hot
+   * - T5
+     - The filter's cutoff moved by about 1% to 2.8% per 100 mV of input common mode through
+       the VCM-gated tail copies in rq_bias, a term that the planned tuning loop's budget
+       did not hold.
+     - medium
+     - The copies follow the input (B4). A hand estimate puts most of what is left on the
+       body effect of the input pairs, whose slope factor falls as their sources rise (about
+       0.9% per 100 mV). That was not separated by a run. The aim is 1% at +-100 mV.
+     - cmin bench: largest cutoff shift within +-100 mV of -1.02%, -0.80% and +1.15% at
+       I_nom, and -0.68%, -0.62% and -0.74% at I_max, at tt, ss_cold and ff_hot, from the
+       closing ``signoff run``. The 1% aim is missed at I_nom at tt and ff_hot.

@@ -150,10 +150,10 @@ def cmin(options):
     """Input common-mode range at the nominal and highest tuning current.
 
     Files cmin_nom_K.raw and cmin_max_K.raw (AC, frequency and vod) hold step K
-    of the input common mode, --start + K --step mV from VCM, for K from 0 to
+    of the input common mode, --start + K --step mV from 0.9 V, for K from 0 to
     --count - 1. cm_range_mv is the worse of the two currents' ranges: the
     largest symmetric offset inside which the cutoff stays within --shift of its
-    value at VCM and the tune bench's passband and stop figures hold.
+    value at 0.9 V and the tune bench's passband and stop figures hold.
     """
     offsets = [options.start + index * options.step for index in range(options.count)]
     figures, ranges = [], {}
@@ -316,11 +316,11 @@ def parser():
     sub.add_argument("--stop", type=float, default=None,
                      help="stop time in s that the run must reach")
     sub = command("cmin", cmin)
-    sub.add_argument("--start", type=float, default=-150.0, help="first offset from VCM in mV")
+    sub.add_argument("--start", type=float, default=-150.0, help="first offset from 0.9 V in mV")
     sub.add_argument("--step", type=float, default=25.0, help="offset step in mV")
     sub.add_argument("--count", type=int, default=13, help="number of steps")
     sub.add_argument("--shift", type=float, default=0.03,
-                     help="largest cutoff shift against VCM, as a fraction")
+                     help="largest cutoff shift against the one at 0.9 V, as a fraction")
     sub = command("cmrr", cmrr)
     sub.add_argument("--at", type=float, default=1e3, help="frequency in Hz")
     sub = command("startup", startup)

@@ -26,7 +26,8 @@ the schematic unless stated otherwise.
   PMOS cascode (W 6, L 0.5, lower Vsg, more Vds for the source) bring it to 35 to 61 fF,
   under the 90 fF that the parasitic-pole rule allows.
 - **CM phase margin 47 to 51 degrees at I_max.** CMFB loads enlarged to W 6, L 6 for
-  matching moved the sense pole down. They are back at W 4, L 4.
+  matching moved the sense pole down. They went back to W 4, L 4, and later to W 12, L 2
+  for headroom (see Input common mode).
 
 - **Tuning range short at 85 C with the MIM capacitors high.** The crossing runs put the
   cutoff at I_max = 15 I_nom at 1013 to 1019 kHz at 85 C with res and cap high (ff at 1.62 V
@@ -57,6 +58,37 @@ the schematic unless stated otherwise.
   gate area, was the nearest non-dominant pole. The OTA sinks and the CMC diode went from
   L 9 to L 4.5 at the same area (W 3.2 and 3.14), which doubles that pole and gives 62.3 and
   62.6 degrees there. The offset row still holds, at 3.23 mV sigma in the closing run.
+
+## Input common mode
+
+- **Cutoff pulled by the input common mode.** With every CMFB referred to VCM, the two gates
+  of each pair of transconductor 1 sat on the input and on an output held at VCM, so any
+  gap between the input common mode and VCM was a standing differential input. At tt and
+  I_nom the cutoff moved from 100.0 to 64.5 kHz at +50 mV and to 4.0 kHz at -150 mV, and the
+  worst CMRR of the mismatch samples was 37 dB. Every rq_cmfb now reads its own biquad's
+  input on its reference pairs (REFP, REFN), so every node follows the input common mode.
+- **Tail copies on VCM leave a 2.7% shift.** With the CMFBs referred to the input but the
+  four tail copies in rq_bias still gated by a fixed 0.9 V, the OTA tails moved with the
+  input while the VBN diode drains did not. The cmin bench gave a range of 125, 100 and
+  125 mV at tt, ss_cold and ff_hot, the worst being ss_cold at I_max, where -100 mV moved
+  the cutoff by -2.67% against a 3% bar. The copies now read the input pins.
+- **Tail copies on one drain node cost 2.5 dB of HD3.** With two copies gated by INP and two
+  by INN on one shared drain node of the VBN diode, the cutoff held within 1.0% at
+  +-100 mV, but the hd3 bench at tt read -82.15 dBc with a 11.64 dB rise, against -84.66 dBc
+  and 12.11 dB with the copies on 0.9 V. The shared node rises by n U_T ln cosh of the
+  input over 2 n U_T (about 4 mV at 100 mVpp) and puts a 2f ripple on VBN and on every
+  tail. The diode is now split in two halves, one under each pair of copies, whose drains
+  move in antiphase. The hd3 bench then read -84.62 dBc with a 12.12 dB rise.
+- **CMFB pairs out of saturation at +100 mV.** The CMFB loads (W 4 L 4) held the pair drains
+  at VDD less 1.23 V at ss_cold and I_max, while the pair sources rose with the input.
+  At +100 mV `make margins` gave the pairs 3.8 mV of Vds - Vdsat. Loads of W 8 L 2 gave
+  81 mV and loads of W 12 L 2 gave 99.9 mV, which leaves room for the 50 mV peak of a
+  200 mVpp input. The loads are now W 12 L 2, and the CM phase margin moved by less than
+  1.1 degrees at every corner.
+- **Biquad 1's Q up once biquad 2's CMFBs read its output.** The two reference gates of each
+  CMFB of biquad 2 add to biquad 1's output node, which raised biquad 1 to Q 0.564 and
+  f0 96.5 kHz at tt. Its C2 went from W 23.85 to W 22.4, which gives Q 0.542 and f0
+  100.2 kHz with the wider CMFB loads drawn in biquad 2.
 
 ## Benches
 
@@ -95,7 +127,8 @@ the schematic unless stated otherwise.
   4. Four copies of an input device, gated by VCM, hold the drains of the VBN diode at the
      OTA tail voltage, with the CMC diode at W 1.57. The offset at I_nom fell to +0.67,
      +1.29 and -0.36 mV and the rise is 12.04, 12.03 and 11.98 dB at tt, ss_cold and ff_hot.
-     This is the fix. rq_bias gains a VCM port, which still reaches gates only. At I_min the
+     This is the fix. rq_bias gains a VCM port, which still reaches gates only (the copies
+     later moved to the input pins, and the port went). At I_min the
      tail sits above VBN, so the four copies are in triode there (margin -41 mV at tt,
      -79 mV at ff_hot, +22 mV at ss_cold in `make margins`). They only lose their correction
      at that end, and every other device keeps its margin (61, 54 and 69 mV).
