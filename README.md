@@ -135,12 +135,16 @@ at 0.8, 0.9 and 1.0 V. `make datasheet` runs it, then the transistor figures of 
 at tt and ss_cold (PSRR, CMRR, group delay, settling after a tuning step, the input for
 -40 dBc HD3, the response and noise density) and the plots. Both ran once on 2026-12-23, and
 their figures are in the datasheet.
-RECORDS_LINE
+Of the five transistor points, the one at ss_cold and 50 kHz rises 12.51 dB at twice the
+amplitude, outside 12.0 +- 0.5 dB, so it is listed there and not taken as a third-order
+reading. At 0.8 and 1.0 V of input common mode the cutoff at I_nom stays within 1.0% of its
+value at 0.9 V, HD3 within 1.3 dB and the worst CMRR within 0.2 dB, at tt and ss_cold.
 
 `make crossings` runs the cutoff, tune, cmloop and startup benches at nine crossings of
 process, supply, temperature and passives that the three signed corners do not combine
 (benches/crossings.toml). The cutoff row holds at tt alone, so its spread here is
-information, which the tuning current absorbs. Every other figure meets its row. We aim for
+information, which the tuning current absorbs. Every other figure meets its row. The cmin
+and cmrr benches were not run at the crossings. We aim for
 20% margin on the tuning range at every crossing (at least 1200 kHz at I_max and at most
 8.3 kHz at I_min), and the worst are 1310 kHz and 6.84 kHz.
 
