@@ -148,7 +148,7 @@ added B3, B4, B5 and T5. Each entry names the row or run that covers it.
      - The model bench lists rq_bq2 among its cells, includes the netlist that signoff gives
        it ahead of every project file, and fails unless the rq_bq2 in that netlist is flat.
      - test_schematic_biquad_is_refused, and the model bench's own transistor HD3, which
-       equals the hd3 row at each corner (-82.948, -80.633 and -86.203 dBc in the closing
+       equals the hd3 row at each corner (-84.720, -81.908 and -85.784 dBc in the closing
        run)
    * - S3
      - With the MIM values alone the model's biquads sit 11 to 13% high in frequency and its

@@ -20,8 +20,10 @@ XC1n3 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
 XC1n4 MIDN VSS sky130_fd_pr__cap_mim_m3_1 W=26.06 L=26.06 $ quarter of 5.5 pF
 
 * OUTPUT NODE C2, 1.62 pF per side less parasitics, trimmed with C1
-XC2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1.15 pF
-XC2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ 1.15 pF
+* Trimmed again from W 23.85 once the CMFB reference pairs of biquad 2 loaded this node,
+* which had put Q at 0.564 and f0 at 96.5 kHz.
+XC2p OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ about 1.0 pF
+XC2n OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 $ about 1.0 pF
 
 * ESTIMATED WIRE LOADS
 Cwire_midp MIDP VSS 15f
