@@ -16,10 +16,10 @@ def step_figures(frequency, transfer):
 def tracking_range_mv(offsets_mv, steps, shift=0.03, gain=1.0, stop_db=-20.0):
     """Largest symmetric common-mode offset in mV inside which every step holds.
 
-    offsets_mv are the steps' offsets from the 0.9 V common mode, one of them 0, and steps their
-    step_figures. A step holds when its cutoff lies within the fraction shift of
-    the cutoff at 0, its gains within +-gain dB and its stop figure at most
-    stop_db.
+    offsets_mv are the steps' offsets from the 0.9 V common mode, one of them 0,
+    and steps their step_figures. A step holds when its cutoff lies within the
+    fraction shift of the cutoff at 0, its gains within +-gain dB and its stop
+    figure at most stop_db.
     """
     offsets = np.asarray(offsets_mv, dtype=float)
     if offsets.ndim != 1 or offsets.size != len(steps) or offsets.size < 3:

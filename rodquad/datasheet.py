@@ -11,7 +11,7 @@ from scipy.interpolate import CubicSpline
 from rodquad import MeasurementError, sampled
 from rodquad import response, spectrum
 from rodquad.response import gain_at, rejection_db
-from rodquad.post import command_parser, format_value
+from rodquad.post import command_parser, format_value, transfer_of
 from rodquad.raw import read_vectors
 
 SETTLE_TOLERANCE = 0.01        # of the final envelope
@@ -27,14 +27,6 @@ FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)$
 
 def _path(name):
     return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
-
-
-def _transfer(name):
-    """Frequency and vod over source of an AC raw file."""
-    frequency, output, source = read_vectors(_path(name), ["frequency", "vod", "source"])
-    if np.any(source == 0):
-        raise MeasurementError(f"{name}: source is zero at some frequency")
-    return frequency.real, output / source
 
 
 # GROUP DELAY
@@ -202,7 +194,7 @@ def rejection(options):
         gains = {}
         for drive in ("dm", "cm", "supply"):
             name = f"rejection_{drive}_{case}.raw"
-            frequency, transfer = _transfer(name)
+            frequency, transfer = transfer_of(name)
             try:
                 gains[drive] = gain_at(frequency, transfer, options.at)
             except MeasurementError as error:
@@ -214,7 +206,7 @@ def rejection(options):
 
 def delay(options):
     """Group delay at --start and its spread from --start to the cutoff, from delay.raw."""
-    frequency, transfer = _transfer("delay.raw")
+    frequency, transfer = transfer_of("delay.raw")
     at_start, spread, fc = delay_figures(frequency, transfer, options.start)
     return [("gd_us", at_start * 1e6), ("gd_var_us", spread * 1e6), ("fc_khz", fc / 1e3)]
 
@@ -234,7 +226,7 @@ def settle(options):
     final, settle_time = settling(centres, amplitude, start)
 
     _, driven = envelope(time, source, options.tone)
-    frequency, transfer = _transfer("settle_ac.raw")
+    frequency, transfer = transfer_of("settle_ac.raw")
     expected_db = response.gain_db(frequency, transfer, options.tone)
     final_db = float(20 * np.log10(final / np.median(driven)))
     if not abs(final_db - expected_db) <= AMPLITUDE_TOLERANCE_DB:
@@ -248,7 +240,8 @@ def swing(options):
     """HD3 at each amplitude of swing_LEVEL.raw, and where it crosses -40 dBc.
 
     Each file is a transient with time, vod, source, vcm (the common mode of the
-    filter's input pins) and the eight OTA outputs. The source amplitude must match the LEVEL in mVpp of the name.
+    filter's input pins) and the eight OTA outputs. The source amplitude must
+    match the LEVEL in mVpp of the name.
     """
     written = {path.name for path in Path(_path(".")).glob("swing_*.raw")}
     unread = written - {f"swing_{level}.raw" for level in options.levels}
@@ -292,7 +285,7 @@ def response_ends(options):
     """Cutoff of response_min.raw, response_nom.raw and response_max.raw."""
     figures = []
     for end in ("min", "nom", "max"):
-        frequency, transfer = _transfer(f"response_{end}.raw")
+        frequency, transfer = transfer_of(f"response_{end}.raw")
         figures.append((f"fc_{end}_khz", response.cutoff_hz(frequency, transfer) / 1e3))
     return figures
 

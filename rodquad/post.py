@@ -28,10 +28,17 @@ def _sweep(name):
     return read_vectors(_path(name), ["frequency", "vod"])
 
 
+def transfer_of(name):
+    """Frequency and vod over source of an AC raw file."""
+    frequency, output, source = read_vectors(_path(name), ["frequency", "vod", "source"])
+    if np.any(source == 0):
+        raise MeasurementError(f"{name}: source is zero at some frequency")
+    return frequency.real, output / source
+
+
 def _common_mode(name, at=None):
     """Worst OTA output common mode against its own biquad's input common mode."""
-    names = (["time"] + list(INPUTS)
-             + [node for positive, negative, _ in OTA_OUTPUTS.values() for node in (positive, negative)])
+    names = ["time", *INPUTS] + [node for *pair, _ in OTA_OUTPUTS.values() for node in pair]
     try:
         time, inp, inn, *nodes = read_vectors(_path(name), names)
     except RawFileError as error:
@@ -130,8 +137,8 @@ def offset_run(options):
     v(mid2n), and v(outp) and v(outn) or v(out2p) and v(out2n)). vos_mv is the
     mean of vod over the last fraction of the run, and cm_err_mv the largest
     common-mode error at its end, each OTA output against the common mode of its
-    own biquad's input (the filter input for biquad 1, its output for biquad 2). An optional
-    offset_ac.raw (AC, frequency and vod) adds its cutoff and gains.
+    own biquad's input (the filter input for biquad 1, its output for biquad 2).
+    An optional offset_ac.raw (AC, frequency and vod) adds its cutoff and gains.
     """
     time, vod = read_vectors(_path("offset.raw"), ["time", "vod"])
     figures = [("vos_mv", offset.output_offset_mv(time, vod, options.fraction, options.stop)),
@@ -182,11 +189,9 @@ def cmrr(options):
     gains = {}
     for drive in ("dm", "cm"):
         name = f"cmrr_{drive}.raw"
-        frequency, output, source = read_vectors(_path(name), ["frequency", "vod", "source"])
         try:
-            gains[drive] = (response.gain_at(frequency.real, output, options.at)
-                            / response.gain_at(frequency.real, source, options.at))
-        except (MeasurementError, ZeroDivisionError) as error:
+            gains[drive] = response.gain_at(*transfer_of(name), options.at)
+        except MeasurementError as error:
             raise MeasurementError(f"{name}: {error}") from None
     return [("cmrr_db", response.rejection_db(gains["dm"], gains["cm"]))]
 
