@@ -100,7 +100,7 @@ cutoff bench also prints the natural frequency and Q of each biquad. At tt they 
 100.2 kHz and 0.542 for biquad 1 and 99.5 kHz and 1.309 for biquad 2, against a Q of 0.541
 and 1.307 for the Butterworth response.
 
-`.ci/run` on a clean clone took 282 s on 8 cores for that run (262 extractor tests, both
+`.ci/run` on a clean clone took 301 s on 8 cores for that run (262 extractor tests, both
 configurations, their faults). Both configurations end SIGNOFF PASS, and `signoff/pending`
 is empty.
 

@@ -104,6 +104,10 @@ the schematic unless stated otherwise.
   It now reads onoise_total from the current plot, which is the integrated one.
 - The power bench at first had no AC source for its cutoff search, and ngspice stopped on
   the logarithm of zero gain.
+- The first `make records` with the input common-mode points named the centre point
+  cm_offset=0, which signoff writes as cm_offset=0.0, so the table step found no value and
+  failed. Its failure went unseen, because the step was piped into tee. The Makefile now
+  names the point as signoff writes it and runs every recipe with pipefail.
 
 ## Linearity
 
