@@ -13,7 +13,7 @@ CM_OFFSETS := -0.1,0.0,0.1
 CM_POINTS := tt cm_offset=-0.1,tt cm_offset=0.0,tt cm_offset=0.1,ss_cold cm_offset=-0.1,ss_cold cm_offset=0.0,ss_cold cm_offset=0.1
 CROSSINGS := ss_cold_typ,ff_hot_lowv,ff_hot_lowv_high,ss_cold_low,ff_hot_high,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 
-.PHONY: sim test pytest signoff margins step crossings datasheet layout layout-png clean
+.PHONY: sim test pytest signoff margins step crossings datasheet blocker-mismatch layout layout-png clean
 
 # MAIN JOB: the whole filter at one corner
 sim:
@@ -90,12 +90,19 @@ datasheet: records
 	  "samples/rejection:tt_sample_*"
 	$(PYTHON) -m rodquad.plots $(DATASHEET) doc
 
-# RECORDS: the model's long sweeps beside a few transistor points, every corner, and the
-# transistors at an input common mode of 0.9 V and +-100 mV
+# RECORDS: the model's long sweeps beside a few transistor points, every corner, the
+# two-blocker IM3 from 25 to 200 mVpp, and the transistors at an input common mode of
+# 0.9 V and +-100 mV
 records: layout
 	@mkdir -p $(RESULTS)
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 \
+	@# model_agreement stands in signoff/pending, so a missed row is not taken as a failed run,
+	@# but every corner must have left its parameters.
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 \
 	  --out build/records/model > $(RESULTS)/records_model.log
+	@for corner in $(CORNERS); do \
+	  test -s build/records/model/spec/model/$$corner/params.json \
+	    || { echo "records: no model parameters at $$corner"; tail -n 5 $(RESULTS)/records_model.log; exit 1; }; \
+	done
 	signoff sim $(CONFIG) ota_offset --corner tt --samples 30 -j 6 \
 	  --out build/records/offset > $(RESULTS)/records_offset.log
 	$(PYTHON) -m rodquad.records build/records/model build/records/offset/spec/values.csv \
@@ -105,6 +112,33 @@ records: layout
 	$(PYTHON) -m rodquad.results --complete \
 	  --corners "$(CM_POINTS)" \
 	  build/records/cm/spec/values.csv | tee $(RESULTS)/records_cm.md
+
+# BLOCKER MISMATCH: five samples of the two-blocker bench at tt
+# No row asks for these samples, so signoff leaves them out of values.csv and the table reads
+# each sample's post.log instead. A sample whose post step failed is listed with its error,
+# and the target fails after the table is written.
+blocker-mismatch:
+	@mkdir -p $(RESULTS)
+	@status=0; \
+	signoff sim $(CONFIG) blocker --corner tt --samples 5 -j 5 --out build/blocker_mismatch \
+	  > $(RESULTS)/blocker_mismatch.log 2>&1 || status=1; \
+	figures="im3_dbc im3_nom_dbc im3_max_dbc im3_rise_nom_db im3_rise_max_db im3_floor_dbc"; \
+	{ echo "| Sample | $${figures// / | } | Row, at most -40 dBc |"; \
+	  echo "|---|---|---|---|---|---|---|---|"; \
+	  for sample in 1 2 3 4 5; do \
+	    log=build/blocker_mismatch/spec/blocker/tt_sample_$$sample/post.log; \
+	    line="| $$sample"; \
+	    for name in $$figures; do \
+	      value=$$(sed -n "s/^$$name = //p" $$log 2>/dev/null); line="$$line | $${value:-none}"; \
+	    done; \
+	    im3=$$(sed -n "s/^im3_dbc = //p" $$log 2>/dev/null); \
+	    reason=$$(grep -h "^post blocker" $$log 2>/dev/null | tail -n 1); \
+	    if [ -z "$$im3" ]; then verdict="no value: $${reason:-see run.log}"; \
+	    elif awk -v value=$$im3 'BEGIN { exit !(value <= -40) }'; then verdict=met; \
+	    else verdict=missed; fi; \
+	    echo "$$line | $$verdict |"; \
+	  done; } | tee $(RESULTS)/blocker_mismatch.md; \
+	exit $$status
 
 # LAYOUT OF BIQUAD 2
 # Magic falls back to reading stdin when its script stops on an error, so stdin is closed.

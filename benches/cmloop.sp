@@ -26,7 +26,8 @@ Vhold hold 0 0.9
 * OUTP 325 fF).
 
 * POSITION 1, BIQUAD 1 MIDDLE NODE, 5.73 PF PER SIDE
-Xota1 in0 p1 n1 in0 p1 n1 x1 vbn vbnc vbp vbpc vdd 0 rq_ota
+* Transconductor 1 of biquad 1 is the wide-range doublet, whose sink units are doubled.
+Xota1 in0 p1 n1 in0 p1 n1 x1 vbn vbnc vbp vbpc vdd 0 rq_ota_wide
 Xcmfb1 p1 n1 in0 in0 c1 vbn vdd 0 rq_cmfb
 Vprobe1 x1 c1 dc 0 ac 0
 Iprobe1 0 x1 dc 0 ac 0
@@ -34,14 +35,15 @@ Xcp1 p1 0 sky130_fd_pr__cap_mim_m3_1 W=52.97 L=52.97
 Xcn1 n1 0 sky130_fd_pr__cap_mim_m3_1 W=52.97 L=52.97
 
 * POSITION 2, BIQUAD 1 OUTPUT NODE, 1.49 PF PER SIDE
-* Biquad 2's two CMFBs read this node on their reference pairs.
+* Biquad 2's two CMFBs read this node on their reference pairs. The first load stands for
+* transconductor 1 of biquad 1, whose doublet gates read this node.
 Xota2 in0 p2 n2 in0 p2 n2 x2 vbn vbnc vbp vbpc vdd 0 rq_ota
 Xcmfb2 p2 n2 in0 in0 c2 vbn vdd 0 rq_cmfb
 Vprobe2 x2 c2 dc 0 ac 0
 Iprobe2 0 x2 dc 0 ac 0
 Xcp2 p2 0 sky130_fd_pr__cap_mim_m3_1 W=24.66 L=24.66
 Xcn2 n2 0 sky130_fd_pr__cap_mim_m3_1 W=24.66 L=24.66
-Xload21 p2 in0 in0 n2 hold hold vbn vbn vbnc vbp vbpc vdd 0 rq_ota
+Xload21 p2 in0 in0 n2 hold hold vbn vbn vbnc vbp vbpc vdd 0 rq_ota_wide
 Xload22 p2 in0 in0 n2 hold hold vbn vbn vbnc vbp vbpc vdd 0 rq_ota
 Xrefer21 hold hold p2 n2 r21 vbn vdd 0 rq_cmfb
 Xrefer22 hold hold p2 n2 r22 vbn vdd 0 rq_cmfb

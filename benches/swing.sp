@@ -45,7 +45,7 @@ echo "itune_na = $&itune_na"
 
 * AMPLITUDES IN mVpp, two periods to settle, eight to read
 save outp outn sinp sinn inp inn xdut.out1p xdut.out1n xdut.xbq1.midp xdut.xbq1.midn xdut.xbq2.midp xdut.xbq2.midn
-foreach level 200 400 600 700 800 850 900 950 1000 1200
+foreach level 200 400 600 800 1000 1200 1300 1400 1500 1600
   let peak = $level * 0.5e-3
   alterparam amp = $&peak
   reset

@@ -13,7 +13,7 @@ from scipy.optimize import curve_fit
 from rodquad import MeasurementError, sampled
 from rodquad.raw import read_vectors
 
-CELLS = ("rq_ota", "rq_cmfb", "rq_bias", "rq_bq2")
+CELLS = ("rq_ota", "rq_ota_wide", "rq_cmfb", "rq_bias", "rq_bq2")
 NODES = {  # differential pair of each filter node, and whether transconductor 2 reads it
     "mid1": ("xdut.xbq1.midp", "xdut.xbq1.midn", False),
     "out1": ("xdut.out1p", "xdut.out1n", True),
@@ -25,6 +25,19 @@ SWEEP_V = 0.5          # pair sweep reaches +-0.5 V
 SWEEP_STEP_V = 0.005
 REACH = 4.0            # sweep must span this many V_s
 FIT_TOLERANCE = 0.02   # rms residual of the tanh fit, share of I_s
+DOUBLET_TERMS = 2      # offset tanh pairs in each input of rq_ota_wide
+DOUBLET_WINDOW_V = 0.1  # doublet fit window, the peak of two 200 mVpp blockers at a doublet
+DOUBLET_TOLERANCE = 0.002  # rms residual of the doublet fit, share of the summed I_k
+TAIL_SWEEP_V = 0.15    # bias references swept over +-0.15 V differential
+TAIL_STEP_V = 0.005
+TAIL_DELTA_V = 0.02    # pair inputs held at +-delta while the references move
+TAIL_WINDOW_V = 0.1    # tail fit window, the peak of 200 mVpp at the input pins
+TAIL_SHARE = 0.02      # rms residual of the tail fit, share of the modulation at the window edge
+TAIL_FLOOR = 3e-7      # and the sweep's own precision, share of G0
+VBN_AMPLITUDE_V = 0.05  # differential peak at the input pins, as in the hd3 row
+VBN_TONES = (0.025, 0.1)  # ripple read at twice these tones, as shares of the cutoff
+VBN_PERIODS = 4        # periods read after two to settle
+VBN_TOLERANCE = 0.15   # misfit of the lower reading against the zero and pole of the upper
 POLE_LAG = 0.1         # rad, where tau is read
 POLE_CHECK_LAG = 0.2   # rad, second reading of tau
 POLE_TOLERANCE = 0.1
@@ -37,17 +50,23 @@ ERROR_LINE = re.compile(r"(?im)^.*(\berror\b|aborted|singular matrix|timestep to
                         r"|iteration limit|using klu).*$")
 
 
+def _rising(v, current, what):
+    """Slope at rest and largest current of a sweep, which must rise with its input."""
+    near = np.argsort(np.abs(v))[:5]
+    slope = np.polyfit(v[near], current[near], 1)[0]
+    largest = np.max(np.abs(current))
+    if not slope > 0 or not largest > 0:
+        raise MeasurementError(f"{what} current does not rise with its input, so its sign is "
+                               f"swapped or the {what} is dead")
+    return slope, largest
+
+
 # FITS
 def fit_tanh(v, current, reach=REACH, tolerance=FIT_TOLERANCE):
     """I_s, V_s and the rms residual (share of I_s) of current = I_s tanh(v / V_s)."""
     v, current = sampled(v, current, least=8, what="pair sweep and current")
 
-    near = np.argsort(np.abs(v))[:5]
-    slope = np.polyfit(v[near], current[near], 1)[0]
-    scale = np.max(np.abs(current))
-    if not slope > 0 or not scale > 0:
-        raise MeasurementError("pair current does not rise with its input, so its sign is swapped "
-                               "or the pair is dead")
+    slope, scale = _rising(v, current, "pair")
 
     # FIT, then again inside +-reach V_s
     # The tail current still creeps up with the tail voltage far out, which would pull the
@@ -76,6 +95,136 @@ def fit_tanh(v, current, reach=REACH, tolerance=FIT_TOLERANCE):
         raise MeasurementError(f"tanh fit residual is {residual:.2%} of I_s, "
                                f"above {tolerance:.0%}")
     return float(amplitude), float(width), residual
+
+
+def _tanh_sum(v, *parameters):
+    terms = np.reshape(parameters, (-1, 3))
+    return sum(current * np.tanh((v - offset) / width) for current, offset, width in terms)
+
+
+def fit_tanh_sum(v, current, count=DOUBLET_TERMS, window=DOUBLET_WINDOW_V,
+                 tolerance=DOUBLET_TOLERANCE):
+    """Terms (I_k, d_k, V_k) in rising d_k of current = sum_k I_k tanh((v - d_k) / V_k), fitted
+    inside |v| <= window, and the rms residual there (share of the summed I_k).
+
+    The window is the range that the filter drives a doublet over. In band the filter's
+    HD3 comes from the doublet's small cubic at rest, which a fit that also takes in the
+    plateau misplaces several times over. With the outputs held the sweep also clips once
+    one side's folding node starves, so a clip inside the window fails on the residual.
+    """
+    v, current = sampled(v, current, least=8, what="doublet sweep and current")
+    if min(-v.min(), v.max()) < window:
+        raise MeasurementError(f"sweep to +-{min(-v.min(), v.max()):.3g} V does not reach the "
+                               f"doublet fit window of +-{window:.3g} V")
+
+    slope, plateau = _rising(v, current, "doublet")
+
+    # START FROM EQUAL TERMS
+    # They share the plateau, their width is near the one that the slope at rest gives, and
+    # their offsets lie 0.7 of a width apart.
+    width = 0.7 * plateau / slope
+    offsets = (np.arange(count) - (count - 1) / 2) * 0.7 * width
+    guess = np.ravel([(plateau / count, offset, width) for offset in offsets])
+
+    # FIT INSIDE THE WINDOW
+    inside = np.abs(v) <= window
+    if np.count_nonzero(inside) < 3 * count + 2:
+        raise MeasurementError("too few sweep points inside the doublet fit window")
+    try:
+        found, _ = curve_fit(_tanh_sum, v[inside], current[inside], p0=guess, maxfev=20000)
+    except (RuntimeError, ValueError) as error:
+        raise MeasurementError(f"doublet fit failed: {error}") from None
+    terms = np.reshape(found, (-1, 3))
+    if not (np.all(terms[:, 0] > 0) and np.all(terms[:, 2] > 0)):
+        raise MeasurementError("doublet fit gave a term of negative current or width: "
+                               + ", ".join(f"I {i:.3g} A, d {d:.3g} V, V {w:.3g} V"
+                                           for i, d, w in terms))
+
+    error = current[inside] - _tanh_sum(v[inside], *found)
+    residual = float(np.sqrt(np.mean(error ** 2)) / np.sum(terms[:, 0]))
+    if residual > tolerance:
+        raise MeasurementError(f"doublet fit residual is {residual:.2%} of the summed I_k "
+                               f"inside +-{window:.3g} V, above {tolerance:.1%}")
+    terms = terms[np.argsort(terms[:, 1])]
+    return [tuple(float(value) for value in term) for term in terms], residual
+
+
+def fit_tail_modulation(v, gain, window=TAIL_WINDOW_V, share=TAIL_SHARE, floor=TAIL_FLOOR):
+    """G0, k in 1/V^2 and the rms residual (share of G0) of gain = G0 (1 + k v^2), fitted
+    inside |v| <= window.
+
+    v is the differential voltage on rq_bias's references, and gain any measure of the OTA's
+    output current scale at its pair inputs' rest, such as its Gm. The residual may reach
+    share of the fitted change at the window edge, or floor if that is larger.
+    """
+    v, gain = sampled(v, gain, least=8, what="tail sweep and gain")
+    if min(-v.min(), v.max()) < window:
+        raise MeasurementError(f"tail sweep to +-{min(-v.min(), v.max()):.3g} V does not reach "
+                               f"the tail fit window of +-{window:.3g} V")
+    inside = np.abs(v) <= window
+    if np.count_nonzero(inside) < 8:
+        raise MeasurementError("too few tail sweep points inside the fit window")
+
+    basis = np.column_stack([np.ones(np.count_nonzero(inside)), v[inside] ** 2])
+    (rest, curvature), *_ = np.linalg.lstsq(basis, gain[inside], rcond=None)
+    if not rest > 0:
+        raise MeasurementError(f"tail fit gave G0 {rest:.3g}, so the OTA is dead or swapped")
+    error = gain[inside] - basis @ (rest, curvature)
+    residual = float(np.sqrt(np.mean(error ** 2)) / rest)
+    tolerance = max(share * abs(curvature / rest) * window ** 2, floor)
+    if residual > tolerance:
+        raise MeasurementError(f"tail fit residual is {residual:.2g} of G0 inside "
+                               f"+-{window:.3g} V, above {tolerance:.2g}")
+    return float(rest), float(curvature / rest), residual
+
+
+def zero_pole(frequency, ratio, tolerance=VBN_TOLERANCE):
+    """tau_z and tau_p in s of H(jw) = (1 + j w tau_z) / (1 + j w tau_p), solved from the
+    higher of two readings of H and checked on the lower, whose misfit is returned.
+
+    H is the ripple against its static value, so H(0) = 1 by construction. The zero may lie
+    in either half plane, as the charge of the bias may work with the static bend or against
+    it.
+    """
+    frequency, (ratio,) = _frequency(frequency, ratio)
+    if frequency.size != 2:
+        raise MeasurementError("the zero and pole need exactly two readings")
+    omega = 2 * np.pi * frequency[1]
+    real, imaginary = ratio[1].real, ratio[1].imag
+    if imaginary == 0:
+        raise MeasurementError(f"ripple at {frequency[1]:.4g} Hz has no quadrature part")
+    pole = (real - 1) / (omega * imaginary)
+    zero = imaginary / omega + real * pole
+    if not pole > 0:
+        raise MeasurementError(f"ripple reads a zero of {zero:.3g} s and a pole of {pole:.3g} s, "
+                               f"which is not a stable pole")
+    model = (1 + 2j * np.pi * frequency[0] * zero) / (1 + 2j * np.pi * frequency[0] * pole)
+    misfit = float(abs(model / ratio[0] - 1))
+    if misfit > tolerance:
+        raise MeasurementError(f"ripple at {frequency[0]:.4g} Hz is {abs(ratio[0]):.3g} at "
+                               f"{np.degrees(np.angle(ratio[0])):.1f} deg, against "
+                               f"{abs(model):.3g} at {np.degrees(np.angle(model)):.1f} deg from "
+                               f"the reading at {frequency[1]:.4g} Hz")
+    return float(zero), float(pole), misfit
+
+
+def phasor(time, wave, frequency, periods):
+    """Complex amplitude Y of Re(Y exp(j 2 pi f t)) in the last whole periods of frequency.
+
+    The wave also holds its tone at half the frequency and their harmonics, so the least
+    squares fit takes in every multiple of half the frequency up to the second harmonic.
+    """
+    time, wave = sampled(time, wave, least=8, what="time and ripple")
+    inside = time >= time[-1] - periods / frequency * (1 + 1e-9)
+    if time[-1] - time[0] < periods / frequency or np.count_nonzero(inside) < 40 * periods:
+        raise MeasurementError(f"ripple run does not hold {periods} periods of {frequency:.4g} Hz "
+                               f"in 40 points each")
+    columns = [np.ones(np.count_nonzero(inside))]
+    for multiple in (0.5, 1.0, 1.5, 2.0):
+        phase = 2 * np.pi * multiple * frequency * time[inside]
+        columns += [np.cos(phase), np.sin(phase)]
+    found, *_ = np.linalg.lstsq(np.column_stack(columns), wave[inside], rcond=None)
+    return complex(found[3], -found[4])
 
 
 def _frequency(frequency, *vectors):
@@ -215,9 +364,15 @@ Vref vref 0 0.9
 Rcm vref vcm 10k
 
 * OTA, ITS CMFB AND THE BIAS
-Xbias itune vcm vcm vbn vbnc vbp vbpc vdd 0 rq_bias
-Xota inap inan inbp inbn outp outn cmc vbn vbnc vbp vbpc vdd 0 rq_ota
+Xbias itune refp refn vbn vbnc vbp vbpc vdd 0 rq_bias
+Xota inap inan inbp inbn outp outn cmc vbn vbnc vbp vbpc vdd 0 $cell
 Xcmfb outp outn vcm vcm cmc vbn vdd 0 rq_cmfb
+
+* BIAS REFERENCES, +-v/2 about vcm
+* In the filter they are the input pins, so the tail modulation sweep drives them.
+Vtail tail 0 dc 0
+Erefp refp vcm tail 0 0.5
+Erefn refn vcm tail 0 -0.5
 
 * IDEAL DRIVE AND HOLD
 * This bench measures one block, so ideal sources set the pair inputs about the 0.9 V
@@ -275,6 +430,24 @@ save all
 noise v(sense) vda dec 40 1 1g
 setplot previous
 write ${stem}_noise.raw onoise_spectrum
+
+* TAIL MODULATION, both pairs held at +delta and then -delta
+* The tails move by parts in 1e5 to 1e4 over the sweep, so the tolerances tighten for it
+* alone.
+option reltol=1e-7 vntol=1e-10 abstol=1e-16
+save i(voutp) i(voutn)
+alter vda dc=$delta
+alter vdb dc=$delta
+dc vtail -$tail $tail $tailstep
+let ip = i(voutp)
+let in = i(voutn)
+write ${stem}_tail_plus.raw ip in
+alter vda dc=-$delta
+alter vdb dc=-$delta
+dc vtail -$tail $tail $tailstep
+let ip = i(voutp)
+let in = i(voutn)
+write ${stem}_tail_minus.raw ip in
 .endc
 .end
 """)
@@ -300,6 +473,60 @@ set num_threads=1
 save $saves
 $runs.endc
 .end
+""")
+
+
+VBN_DECK = Template("""\
+.param amp=0
+.param tone=1k
+
+* BIAS UNDER ITS LOAD IN THE FILTER
+* rq_filter ties the bias references to its input pins, so its parts are wired here to
+* drive the references alone while both biquads rest at the common mode.
+Rtune itune 0 1g
+Ctune itune 0 1p
+Vcm cm 0 0.9
+Xbias itune refp refn vbn vbnc vbp vbpc vdd 0 rq_bias
+Xbq1 cm cm out1p out1n vbn vbnc vbp vbpc vdd 0 rq_bq1
+Xbq2 out1p out1n outp outn vbn vbnc vbp vbpc vdd 0 rq_bq2
+Cwire_vbn vbn 0 30f
+Cwire_vbnc vbnc 0 30f
+Cwire_vbp vbp 0 30f
+Cwire_vbpc vbpc 0 30f
+
+* REFERENCES, +-v/2 about the common mode
+Vd d 0 dc 0 sin(0 {amp} {tone})
+Erefp refp cm d 0 0.5
+Erefn refn cm d 0 -0.5
+
+* The ripple on VBN is 0.2 to 12 uV, so the tolerances are those of the hd3 bench. Any
+* tighter and no operating point is found at I_min.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-20
+
+.control
+set num_threads=1
+save vbn
+
+* STATIC, VBN against the references
+* Each half starts from the references at rest, as at I_min no operating point is found
+* with them at the end of the sweep.
+dc vd 0 $sweep $sweepstep
+let vbn = v(vbn)
+write ${stem}_up.raw vbn
+dc vd 0 -$sweep -$sweepstep
+let vbn = v(vbn)
+write ${stem}_down.raw vbn
+$runs.endc
+.end
+""")
+
+VBN_RUN = Template("""\
+alterparam amp=$amplitude
+alterparam tone=$tone
+reset
+tran $step $stop 0 $step
+let vbn = v(vbn)
+write ${stem}_${index}.raw vbn
 """)
 
 
@@ -363,30 +590,46 @@ def _preamble(header, netlist, includes, itune, title):
                                includes="\n".join(f'.include "{path}"' for path in includes))
 
 
-def characterise_ota(folder, header, netlist, itune, stem, large_signal=True):
-    """One rq_ota with its rq_cmfb and rq_bias at tuning current itune.
+def _pair(v, current):
+    amplitude, scale, residual = fit_tanh(v, current)
+    return {"current_a": amplitude, "scale_v": scale, "residual": residual}
 
-    Without large_signal the pairs' tanh and the noise are left out.
+
+def _doublet(v, current):
+    terms, residual = fit_tanh_sum(v, current)
+    amplitudes, offsets, scales = zip(*terms)
+    return {"current_a": list(amplitudes), "offset_v": list(offsets), "scale_v": list(scales),
+            "residual": residual}
+
+
+PAIR_FITS = {"rq_ota": _pair, "rq_ota_wide": _doublet}   # how each OTA's inputs are fitted
+
+
+def characterise_ota(folder, header, netlist, itune, stem, large_signal=True, cell="rq_ota"):
+    """One rq_ota or rq_ota_wide with its rq_cmfb and rq_bias at tuning current itune.
+
+    Each input of rq_ota is fitted as one tanh pair, and each input of rq_ota_wide as a
+    doublet of offset tanh pairs. Without large_signal the fits and the noise are left out.
     """
-    text = (_preamble(header, netlist, [], itune, "rodquad OTA characterisation")
-            + "\n" + OTA_DECK.substitute(stem=stem, sweep=SWEEP_V, step=SWEEP_STEP_V))
+    text = (_preamble(header, netlist, [], itune, f"rodquad {cell} characterisation")
+            + "\n" + OTA_DECK.substitute(stem=stem, sweep=SWEEP_V, step=SWEEP_STEP_V, cell=cell,
+                                delta=TAIL_DELTA_V, tail=TAIL_SWEEP_V, tailstep=TAIL_STEP_V))
     _run(folder, stem, text)
     try:
-        return _read_ota(Path(folder), stem, large_signal)
+        return _read_ota(Path(folder), stem, large_signal, PAIR_FITS[cell])
     except MeasurementError as error:
         raise MeasurementError(f"{stem}: {error}") from None
 
 
-def _read_ota(folder, stem, large_signal=True):
+def _read_ota(folder, stem, large_signal=True, fit=_pair):
     figures = {}
     for pair in ("a", "b") if large_signal else ():
         v, positive, negative = read_vectors(folder / f"{stem}_pair_{pair}.raw",
                                              ["v-sweep", "ip", "in"])
         try:
-            current, scale, residual = fit_tanh(v, (positive - negative) / 2)
+            figures[f"pair_{pair}"] = fit(v, (positive - negative) / 2)
         except MeasurementError as error:
             raise MeasurementError(f"pair {pair.upper()}: {error}") from None
-        figures[f"pair_{pair}"] = {"current_a": current, "scale_v": scale, "residual": residual}
 
     frequency, positive, negative = read_vectors(folder / f"{stem}_gm.raw",
                                                  ["frequency", "ip", "in"])
@@ -399,6 +642,18 @@ def _read_ota(folder, stem, large_signal=True):
     figures["output_conductance_s"] = output_conductance(low, positive, negative, 0.5, -0.5)
 
     if large_signal:
+        sweeps = [read_vectors(folder / f"{stem}_tail_{side}.raw", ["v-sweep", "ip", "in"])
+                  for side in ("plus", "minus")]
+        (v, *plus), (_, *minus) = sweeps
+        if len(v) != len(sweeps[1][0]) or not np.allclose(v, sweeps[1][0]):
+            raise MeasurementError("the two tail sweeps do not share their points")
+        gain = (plus[0] - plus[1] - minus[0] + minus[1]) / (4 * TAIL_DELTA_V)
+        try:
+            _, modulation, residual = fit_tail_modulation(v, gain)
+        except MeasurementError as error:
+            raise MeasurementError(f"tail: {error}") from None
+        figures["tail"] = {"modulation_v2": modulation, "residual": residual}
+
         noise_frequency, spectrum = read_vectors(folder / f"{stem}_noise.raw",
                                                  ["frequency", "onoise_spectrum"])
         pole_hz = 1 / (2 * np.pi * figures["pole_s"])
@@ -450,11 +705,50 @@ def characterise_nodes(folder, header, netlist, project_root, itune, stem, pole_
     return capacitance, low
 
 
+def characterise_vbn(folder, header, netlist, project_root, itune, stem, cutoff_hz):
+    """Zero and pole of VBN's ripple against the square of the differential voltage on
+    rq_bias's references, with both biquads on VBN as its load.
+
+    The references carry the hd3 row's amplitude at two tones, which are shares of
+    cutoff_hz. The ripple at twice each tone is read against the static bend of VBN, from
+    a DC sweep of the references, which gives H(0) = 1.
+    """
+    root = Path(project_root).resolve()
+    tones = [float(f"{share * cutoff_hz:.4g}") for share in VBN_TONES]
+    runs = "".join(VBN_RUN.substitute(amplitude=VBN_AMPLITUDE_V, tone=repr(tone), stem=stem,
+                                      index=index, step=f"{1 / (400 * tone):.6g}",
+                                      stop=f"{(VBN_PERIODS + 2) / tone:.6g}")
+                   for index, tone in enumerate(tones))
+    includes = [root / "spice" / "rq_bq1.spice", root / "spice" / "rq_bq2.spice"]
+    text = (_preamble(header, netlist, includes, itune, "rodquad VBN ripple")
+            + "\n" + VBN_DECK.substitute(sweep=TAIL_SWEEP_V,
+                                         sweepstep=TAIL_STEP_V, stem=stem, runs=runs))
+    _run(folder, stem, text)
+
+    try:
+        halves = [read_vectors(Path(folder) / f"{stem}_{half}.raw", ["v-sweep", "vbn"])
+                  for half in ("down", "up")]
+        v = np.concatenate([halves[0][0][::-1], halves[1][0][1:]])
+        vbn = np.concatenate([halves[0][1][::-1], halves[1][1][1:]])
+        rest, bend, _ = fit_tail_modulation(v, vbn)
+        static = -rest * bend * VBN_AMPLITUDE_V ** 2 / 2
+        ratios = []
+        for index, tone in enumerate(tones):
+            time, ripple = read_vectors(Path(folder) / f"{stem}_{index}.raw", ["time", "vbn"])
+            ratios.append(phasor(np.real(time), np.real(ripple), 2 * tone, 2 * VBN_PERIODS) / static)
+        zero, pole, misfit = zero_pole([2 * tone for tone in tones], ratios)
+    except MeasurementError as error:
+        raise MeasurementError(f"{stem}: {error}") from None
+    return {"zero_s": zero, "pole_s": pole, "misfit": misfit, "tones_hz": tones}
+
+
 def characterise(folder, header, netlist, project_root, large_signal=True, ends=None):
     """OTA and node parameters of the filter at I_min, I_nom and I_max at one corner.
 
-    Without large_signal the pairs' tanh and the noise are left out, which leaves what the
-    small-signal equations need. ends narrows the tuning currents, such as ("nom",).
+    rq_ota's figures sit at the top of each tuning current's entry and rq_ota_wide's under
+    its key "wide". Without large_signal the fits of the inputs and the noise are left out,
+    which leaves what the small-signal equations need. ends narrows the tuning currents,
+    such as ("nom",).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -471,6 +765,8 @@ def characterise(folder, header, netlist, project_root, large_signal=True, ends=
             continue
         figures, own_gm = characterise_ota(folder, header, netlist, itune, f"ota_{end}",
                                            large_signal)
+        wide, _ = characterise_ota(folder, header, netlist, itune, f"wide_{end}", large_signal,
+                                   cell="rq_ota_wide")
         nodes, low = characterise_nodes(folder, header, netlist, project_root, itune,
                                         f"nodes_{end}", figures["pole_s"], own_gm)
 
@@ -479,7 +775,11 @@ def characterise(folder, header, netlist, project_root, large_signal=True, ends=
         if low < CUTOFF_CLEARANCE * cutoff:
             raise MeasurementError(f"nodes_{end}: read at {low:.3g} Hz, under {CUTOFF_CLEARANCE:g} "
                                    f"times the cutoff of {cutoff:.3g} Hz")
-        result[end] = {"itune_a": itune, **figures, "nodes_f": nodes}
+        entry = {"itune_a": itune, **figures, "wide": wide, "nodes_f": nodes}
+        if large_signal:
+            entry["vbn"] = characterise_vbn(folder, header, netlist, project_root, itune,
+                                            f"vbn_{end}", cutoff)
+        result[end] = entry
     return result
 
 

@@ -241,7 +241,9 @@ def swing(options):
 
     Each file is a transient with time, vod, source, vcm (the common mode of the
     filter's input pins) and the eight OTA outputs. The source amplitude must
-    match the LEVEL in mVpp of the name.
+    match the LEVEL in mVpp of the name. Levels are read in rising order up to the
+    first whose HD3 is above -40 dBc. Past it the filter clips, and at ss_cold the
+    clipped run has no steady floor, so the levels above are left unread.
     """
     written = {path.name for path in Path(_path(".")).glob("swing_*.raw")}
     unread = written - {f"swing_{level}.raw" for level in options.levels}
@@ -277,6 +279,8 @@ def swing(options):
                     (f"gain_{level}_db", 20 * np.log10(2 * reading["fundamental"] / driven)),
                     (f"cm_{level}_mv", excursion * 1e3),
                     (f"low_{level}_mv", lowest * 1e3), (f"high_{level}_mv", highest * 1e3)]
+        if reading["hd3_dbc"] >= HD3_TARGET_DBC:
+            break
     figures.append(("amp_40dbc_vpp", crossing_amplitude(amplitudes, readings)))
     return figures
 

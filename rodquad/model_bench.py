@@ -35,12 +35,12 @@ def require_extracted(netlist):
         raise MeasurementError(f"the rq_bq2 of {netlist} is the schematic, not the extracted layout")
 
 
-def transistor_deck(header, netlist, **values):
-    """The hd3 bench with the corner's models and cells ahead of the project's netlist.
+def transistor_deck(header, netlist, bench="hd3", **values):
+    """A bench deck with the corner's models and cells ahead of the project's netlist.
 
     values replace the deck's own .param or .csparam lines of the same names.
     """
-    lines = (ROOT / "benches" / "hd3.sp").read_text().split("\n")
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")
     deck, unused = [], dict(values)
     for line in lines:
         name = re.match(r"\.(?:cs)?param (\w+)=", line)
@@ -54,16 +54,18 @@ def transistor_deck(header, netlist, **values):
         else:
             deck.append(line)
     if unused:
-        raise MeasurementError(f"the hd3 bench sets no {', '.join(unused)}")
+        raise MeasurementError(f"the {bench} bench sets no {', '.join(unused)}")
     return "\n".join(deck)
 
 
-def transistor_hd3(folder, header, netlist, stem="hd3", require_rise=True, **values):
+def transistor_hd3(folder, header, netlist, stem="hd3", require_rise=True, doubled=True,
+                   **values):
     """HD3 of the transistors, read as the hd3 bench reads it, the tuning current in A and
     the rise of HD3 at twice the amplitude.
 
     Without values this is the hd3 row's condition. With require_rise a rise outside
-    12.0 +- 0.5 dB fails.
+    12.0 +- 0.5 dB fails. Without doubled the run at twice the amplitude, which clips at
+    large inputs, is not read and the rise is NaN.
     """
     deck = folder / f"{stem}.sp"
     deck.write_text(transistor_deck(header, netlist, **values))
@@ -78,12 +80,14 @@ def transistor_hd3(folder, header, netlist, stem="hd3", require_rise=True, **val
 
     tone = float(values.get("tone", TONE_HZ))
     readings = {}
-    for level in ("100", "200"):
+    for level in ("100", "200") if doubled or require_rise else ("100",):
         try:
             time, vod = read_vectors(folder / f"hd3_{level}.raw", ["time", "vod"])
         except RawFileError as error:
             raise MeasurementError(str(error)) from None
         readings[level] = spectrum.accept_floor(spectrum.harmonic_distortion(time, vod, tone, PERIODS))
+    if "200" not in readings:
+        return readings["100"]["hd3_dbc"], float(current[1]) * 1e-9, float("nan")
     rise = readings["200"]["hd3_dbc"] - readings["100"]["hd3_dbc"]
     if require_rise:
         spectrum.check_rise(readings["100"]["hd3_dbc"], readings["200"]["hd3_dbc"])
@@ -94,8 +98,8 @@ def cutoff(folder, header, netlist):
     """The model's cutoff at the nominal tuning current, from small-signal readings alone."""
     require_extracted(netlist)
     table = characterise(folder, header, netlist, ROOT, large_signal=False, ends=("nom",))
-    ota, nodes = interpolate(table, table["nom"]["itune_a"], large_signal=False)
-    return [("fc_khz", Filter(ota, nodes).cutoff_hz() / 1e3)]
+    model = Filter(*interpolate(table, table["nom"]["itune_a"], large_signal=False))
+    return [("fc_khz", model.cutoff_hz() / 1e3)]
 
 
 def run(folder, header, netlist):
@@ -112,13 +116,18 @@ def run(folder, header, netlist):
         raise MeasurementError(f"model HD3 moves {abs(halved - hd3):.2f} dB for a halved step")
     hd3_200 = model.hd3(2 * AMPLITUDE_V, TONE_HZ)["hd3_dbc"]
 
+    # MODEL UNDER TWO BLOCKERS
+    blockers = Filter(*interpolate(table, table["nom"]["itune_a"]))
+    im3 = blockers.blocker_im3(AMPLITUDE_V)["im3_dbc"]
+
     transistors = transistor_hd3(folder, header, netlist)[0]
     return [("hd3_err_db", abs(hd3 - transistors)),
             ("hd3_dbc", hd3),
             ("hd3_tr_dbc", transistors),
             ("hd3_200_dbc", hd3_200),
             ("itune_na", current * 1e9),
-            ("vn_uvrms", model.noise_uvrms())]
+            ("vn_uvrms", model.noise_uvrms()),
+            ("im3_dbc", im3)]
 
 
 def main(argv=None):

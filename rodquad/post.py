@@ -75,6 +75,97 @@ def hd3(options):
             ("hd3_rise_db", rise)]
 
 
+def _scalar(name, vector):
+    """The one finite value of a vector that a deck wrote from a scalar."""
+    if vector.size != 1 or not np.isfinite(vector[0]) or np.iscomplexobj(vector):
+        raise MeasurementError(f"{name} is not one finite real number")
+    return float(vector[0])
+
+
+def blocker_levels(folder, first_multiple=3.0, second_multiple=5.9):
+    """Two-blocker readings of a blocker bench run folder, at both currents and levels.
+
+    blocker_tones.raw holds the cutoffs that the deck measured (fc_nom, fc_max),
+    the blocker frequencies that its sources ran (first_nom, second_nom,
+    first_max, second_max) and window, the whole periods of the base
+    2 f1 - f2 that are read. blocker_END_LEVEL.raw, for END nom and max and
+    LEVEL 100 and 200 (the deck's amp and twice it), are transients with time,
+    vod and vin (the differential input at the filter pins). Every floor must lie
+    20 dB under its reading, and the blocker of the second level must be twice
+    that of the first. Returns the tones and {END: {LEVEL: reading}}.
+    """
+    names = ["fc_nom", "fc_max", "first_nom", "second_nom", "first_max", "second_max",
+             "window"]
+    vectors = read_vectors(os.path.join(folder, "blocker_tones.raw"), names)
+    try:
+        tones = {name: _scalar(name, vector) for name, vector in zip(names, vectors)}
+    except MeasurementError as error:
+        raise MeasurementError(f"blocker_tones.raw: {error}") from None
+    window = tones["window"]
+    if not (window >= 1 and window == int(window)):
+        raise MeasurementError(f"blocker_tones.raw: window of {window:g} periods is not "
+                               "a whole number")
+
+    readings = {}
+    for end in ("nom", "max"):
+        fc, first, second = (tones[f"{key}_{end}"] for key in ("fc", "first", "second"))
+        for key, tone, multiple in (("first", first, first_multiple),
+                                    ("second", second, second_multiple)):
+            if not abs(tone / (multiple * fc) - 1.0) <= 1e-3:
+                raise MeasurementError(f"blocker_tones.raw: {key}_{end} is "
+                                       f"{tone / fc:.4g} times the cutoff, not {multiple:g}")
+
+        levels = {}
+        for level in ("100", "200"):
+            name = f"blocker_{end}_{level}.raw"
+            time, vod, vin = read_vectors(os.path.join(folder, name), ["time", "vod", "vin"])
+            try:
+                levels[level] = spectrum.accept_im3_floor(spectrum.blocker_intermodulation(
+                    time, vod, vin, first, second, window))
+            except MeasurementError as error:
+                raise MeasurementError(f"{name}: {error}") from None
+        ratio = levels["200"]["blocker"] / levels["100"]["blocker"]
+        if not abs(ratio - 2.0) <= 0.05:
+            raise MeasurementError(f"I_{end}: the blocker at 200 mVpp is {ratio:.3g} times "
+                                   "the one at 100 mVpp, not 2")
+        readings[end] = levels
+    return tones, readings
+
+
+def blocker(options):
+    """Two-blocker IM3 at the nominal and highest tuning currents.
+
+    im3 is the product at 2 f1 - f2 at the output against the first blocker at the
+    input, read by blocker_levels. Each current's reading must rise 11 dB or more at
+    200 mVpp. im3_dbc is the worse current at 100 mVpp, and im3_floor_dbc the higher
+    floor of the two at that level.
+    """
+    tones, levels = blocker_levels(os.environ.get("SIGNOFF_DIR", "."), options.first,
+                                   options.second)
+    readings, rises, floors = {}, {}, {}
+    for end in ("nom", "max"):
+        try:
+            rises[end] = spectrum.check_im3_rise(levels[end]["100"]["im3_dbc"],
+                                                 levels[end]["200"]["im3_dbc"])
+        except MeasurementError as error:
+            raise MeasurementError(f"I_{end}: {error}") from None
+        readings[end] = levels[end]["100"]["im3_dbc"]
+        floors[end] = levels[end]["100"]["floor_dbc"]
+        print(f"blocker: I_{end} IM3 {readings[end]:.2f} dBc at 100 mVpp, "
+              f"{levels[end]['200']['im3_dbc']:.2f} dBc at 200 mVpp", file=sys.stderr)
+
+    value, end = worst(readings, "max")
+    print(f"blocker: the larger product is at I_{end}", file=sys.stderr)
+    return [("im3_dbc", value),
+            ("im3_nom_dbc", readings["nom"]),
+            ("im3_max_dbc", readings["max"]),
+            ("im3_rise_nom_db", rises["nom"]),
+            ("im3_rise_max_db", rises["max"]),
+            ("im3_floor_dbc", worst(floors, "max")[0]),
+            ("fc_nom_khz", tones["fc_nom"] / 1e3),
+            ("fc_max_khz", tones["fc_max"] / 1e3)]
+
+
 def function(options):
     """Two-tone rejection from function.raw (transient, vectors time and vod).
 
@@ -309,6 +400,11 @@ def parser():
     sub = command("hd3", hd3)
     sub.add_argument("--f0", type=float, default=10e3, help="tone frequency in Hz")
     sub.add_argument("--periods", type=int, default=8, help="whole periods in the FFT window")
+    sub = command("blocker", blocker)
+    sub.add_argument("--first", type=float, default=3.0,
+                     help="lower blocker in multiples of the measured cutoff")
+    sub.add_argument("--second", type=float, default=5.9,
+                     help="upper blocker in multiples of the measured cutoff")
     sub = command("function", function)
     sub.add_argument("--f0", type=float, default=10e3, help="passband tone in Hz")
     sub.add_argument("--tone", type=float, default=500e3, help="stopband tone in Hz")

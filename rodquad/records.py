@@ -1,6 +1,8 @@
 import argparse
 import csv
 import json
+import re
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -9,7 +11,8 @@ import numpy as np
 
 from rodquad import MeasurementError, spectrum
 from rodquad.model import CURRENTS, Filter, interpolate, tuned
-from rodquad.model_bench import transistor_hd3
+from rodquad.model_bench import transistor_deck, transistor_hd3
+from rodquad.post import blocker_levels
 
 AMPLITUDES_VPP = (0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.6, 2.4)
 TONES = (0.01, 0.03, 0.1, 0.2, 0.3, 0.5, 0.7, 1.0)      # of the cutoff
@@ -24,8 +27,7 @@ def model_at(table, key, grouping="linearized"):
     if key == "nom":
         model, current = tuned(table, grouping=grouping)
         return model, current
-    ota, nodes = interpolate(table, table[key]["itune_a"])
-    return Filter(ota, nodes, grouping), table[key]["itune_a"]
+    return Filter(*interpolate(table, table[key]["itune_a"]), grouping), table[key]["itune_a"]
 
 
 def settle_periods(tone_hz, cutoff_hz):
@@ -34,10 +36,19 @@ def settle_periods(tone_hz, cutoff_hz):
 
 
 def _hd3(job):
+    """The model's HD3 at one point of a sweep, or no value and the reason.
+
+    A point that fails its floor check stays in the records as a miss with its reason,
+    so one clipped point does not hide the rest of the sweep.
+    """
     table, key, grouping, amplitude_vpp, tone_hz = job
     model, _ = model_at(table, key, grouping)
-    return model.hd3(amplitude_vpp / 2, tone_hz, settle=settle_periods(tone_hz, model.cutoff_hz()),
-                     steps_per_period=STEPS)["hd3_dbc"]
+    try:
+        return model.hd3(amplitude_vpp / 2, tone_hz,
+                         settle=settle_periods(tone_hz, model.cutoff_hz()),
+                         steps_per_period=STEPS)["hd3_dbc"], ""
+    except MeasurementError as error:
+        return float("nan"), f"no reading: {error}"
 
 
 def _im3(job):
@@ -64,7 +75,7 @@ def model_rows(corner, table, pool):
             for share in TONES:
                 jobs.append((table, key, grouping, 0.1, share * cutoff))
                 places.append((corner, current * 1e9, cutoff, grouping, "tone", share * cutoff, 0.1))
-    rows = [(*place, hd3, "model", "") for place, hd3 in zip(places, pool.map(_hd3, jobs))]
+    rows = [(*place, hd3, "model", note) for place, (hd3, note) in zip(places, pool.map(_hd3, jobs))]
     model, current = model_at(table, "nom")
     for amplitude, im3 in zip((0.05, 0.1, 0.2), pool.map(_im3, [(table, a) for a in (0.05, 0.1, 0.2)])):
         rows.append((corner, current * 1e9, model.cutoff_hz(), "linearized", "im3 10 and 12 kHz", 10e3,
@@ -73,47 +84,129 @@ def model_rows(corner, table, pool):
 
 
 def _transistor(job):
-    folder, header, netlist, stem, values = job
+    folder, header, netlist, stem, values, doubled = job
     # each point runs in a folder of its own, because the deck names its raw files
     folder = Path(folder) / stem
     folder.mkdir(exist_ok=True)
-    return transistor_hd3(folder, header, netlist, stem=stem, require_rise=False, **values)
+    return transistor_hd3(folder, header, netlist, stem=stem, require_rise=False, doubled=doubled,
+                          **values)
 
 
 def transistor_rows(runs, pool):
     """A few transistor points beside the model's lines, each with the model at its own
-    tuning current and tone."""
+    tuning current, tone and amplitude.
+
+    Each transistor run also reads twice its amplitude, and the points at fc/2 and at
+    10 kHz keep that second reading as a point of its own.
+    """
     points = []
     for corner in ("tt", "ss_cold"):
         if corner in runs:
-            points += [(corner, "nom", {}), (corner, "nom", {"tone": 50e3})]
+            points += [(corner, "nom", {}, True), (corner, "nom", {"tone": 50e3}, True),
+                       (corner, "nom", {"amp": 0.4}, False)]
     if "tt" in runs:
         table = runs["tt"]["table"]
         model, current = model_at(table, "max")
         points.append(("tt", "max", {"tone": round(model.cutoff_hz() / 10, -2), "searches": 0,
-                                     "inom": table["max"]["itune_a"]}))
+                                     "inom": table["max"]["itune_a"]}, False))
     # a point's cutoff is 100 kHz where the transistors searched for it, else the model's
     cutoffs = [100e3 if key == "nom" else model_at(runs[corner]["table"], key)[0].cutoff_hz()
-               for corner, key, _ in points]
+               for corner, key, _, _ in points]
 
     jobs = []
-    for index, (corner, key, values) in enumerate(points):
+    for index, (corner, key, values, doubled) in enumerate(points):
         run = runs[corner]
-        jobs.append((run["folder"], run["header"], run["netlist"], f"records_{index}", values))
-    rows = []
-    for (corner, key, values), cutoff, (hd3, current, rise) in zip(points, cutoffs,
-                                                                   pool.map(_transistor, jobs)):
+        jobs.append((run["folder"], run["header"], run["netlist"], f"records_{index}", values,
+                     doubled or key == "max"))
+    places, models = [], []
+    for (corner, key, values, doubled), cutoff, (hd3, current, rise) in zip(
+            points, cutoffs, pool.map(_transistor, jobs)):
         tone = float(values.get("tone", 10e3))
-        ota, nodes = interpolate(runs[corner]["table"], current)
-        model = Filter(ota, nodes)
-        model = model.hd3(0.05, tone, settle=settle_periods(tone, model.cutoff_hz()),
-                          steps_per_period=STEPS)["hd3_dbc"]
+        amplitude = 2 * float(values.get("amp", 0.05))
         # A point is kept whatever its rise, which is written beside it.
         third = abs(rise - spectrum.RISE_DB) <= spectrum.RISE_TOLERANCE_DB
         note = f"rise {rise:.2f} dB" + ("" if third else ", outside 12 +- 0.5 dB, not a third-order reading")
-        rows.append((corner, current * 1e9, cutoff, "linearized", "point", tone, 0.1, hd3, "transistors",
-                     note))
-        rows.append((corner, current * 1e9, cutoff, "linearized", "point", tone, 0.1, model, "model", ""))
+        if np.isnan(rise):
+            note = "twice the amplitude clips and is not read, so no rise"
+        readings = [(amplitude, hd3, note)]
+        if doubled:
+            readings.append((2 * amplitude, hd3 + rise, "the same run at twice the amplitude"))
+        for level, reading, text in readings:
+            places.append((corner, current * 1e9, cutoff, "linearized", "point", tone, level,
+                           reading, "transistors", text))
+            models.append((runs[corner]["table"], current, level, tone))
+    rows = []
+    for place, model in zip(places, pool.map(_point_model, models)):
+        rows += [place, (*place[:7], model, "model", "")]
+    return rows
+
+
+def _point_model(job):
+    table, current, amplitude_vpp, tone = job
+    model = Filter(*interpolate(table, current))
+    return model.hd3(amplitude_vpp / 2, tone, settle=settle_periods(tone, model.cutoff_hz()),
+                     steps_per_period=STEPS)["hd3_dbc"]
+
+
+# TWO BLOCKERS
+BLOCKER_AMPLITUDES = (0.0125, 0.05)   # differential peak of each blocker, each run also at twice
+
+
+def transistor_blocker(folder, header, netlist, amplitude):
+    """The blocker bench's readings of the transistors with blockers of amplitude and twice
+    that, at I_nom and I_max, with no rise required.
+
+    The bench itself withholds a reading that rises under 11 dB, and at the lowest levels
+    the doublet's product may even fall, so the records keep the reading and its rise.
+    """
+    folder = Path(folder)
+    folder.mkdir(exist_ok=True)
+    deck = folder / "blocker.sp"
+    deck.write_text(transistor_deck(header, netlist, bench="blocker", amp=amplitude))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = folder / "blocker.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error\b", done.stdout + done.stderr):
+        raise MeasurementError(f"the transistor blocker run failed, see {log}")
+    return blocker_levels(folder)
+
+
+def _blocker_transistors(job):
+    folder, header, netlist, stem, amplitude = job
+    return transistor_blocker(Path(folder) / stem, header, netlist, amplitude)
+
+
+def _blocker_model(job):
+    table, key, amplitude = job
+    return Filter(*interpolate(table, table[key]["itune_a"])).blocker_im3(amplitude)["im3_dbc"]
+
+
+def blocker_rows(runs, pool):
+    """The two-blocker IM3 of the transistors at 25, 50, 100 and 200 mVpp a blocker, with
+    the model beside each, at I_nom and I_max, at tt and ss_cold."""
+    corners = [corner for corner in ("tt", "ss_cold") if corner in runs]
+    jobs = [(runs[corner]["folder"], runs[corner]["header"], runs[corner]["netlist"],
+             f"blocker_{index}", amplitude)
+            for corner in corners for index, amplitude in enumerate(BLOCKER_AMPLITUDES)]
+    places, models = [], []
+    for (folder, _, _, _, amplitude), (tones, levels) in zip(jobs,
+                                                            pool.map(_blocker_transistors, jobs)):
+        corner = next(name for name in corners if runs[name]["folder"] == folder)
+        table = runs[corner]["table"]
+        for key in ("nom", "max"):
+            low, high = levels[key]["100"]["im3_dbc"], levels[key]["200"]["im3_dbc"]
+            note = f"I_{key}, rise {high - low:.2f} dB"
+            if high - low < spectrum.IM3_LEAST_RISE_DB:
+                note += ", under 11 dB, which the bench would withhold"
+            cutoff = tones[f"fc_{key}"]
+            for level, reading in ((amplitude, low), (2 * amplitude, high)):
+                places.append((corner, table[key]["itune_a"] * 1e9, cutoff, "linearized",
+                               "blocker 3.0 and 5.9 fc", cutoff / 10, 2 * level, reading,
+                               "transistors", note))
+                models.append((table, key, level))
+    rows = []
+    for place, model in zip(places, pool.map(_blocker_model, models)):
+        rows += [place, (*place[:7], model, "model", place[9].split(",")[0])]
     return rows
 
 
@@ -171,6 +264,7 @@ def main(argv=None):
         summary = summary_rows(runs, offset_sigma_mv(args.offset))
         with ProcessPoolExecutor(args.jobs) as pool:
             rows = transistor_rows(runs, pool)
+            rows += blocker_rows(runs, pool)
             for corner, run in runs.items():
                 rows += model_rows(corner, run["table"], pool)
     except MeasurementError as error:
@@ -195,11 +289,15 @@ def main(argv=None):
                 line = [row for row in rows if row[:2] == (corner, current) and row[3] == grouping
                         and row[4] == "amplitude"]
                 reached = [row[6] for row in line if row[7] > LIMIT_DBC]
+                for row in line:
+                    if row[9]:
+                        print(f"{corner}, {current:.4g} nA, {grouping}, {row[6]:g} Vpp at "
+                              f"{row[5]:.4g} Hz: {row[9]}")
                 if line:
                     print(f"{corner}, {current:.4g} nA, {grouping}: model HD3 over {LIMIT_DBC:g} dBc "
                           + (f"from {min(reached):g} Vpp" if reached else f"nowhere up to {AMPLITUDES_VPP[-1]:g} Vpp"))
     for row in rows:
-        if row[4] in ("point", "im3 10 and 12 kHz"):
+        if row[4] in ("point", "im3 10 and 12 kHz", "blocker 3.0 and 5.9 fc"):
             print(" ".join(f"{value:.4g}" if isinstance(value, float) else str(value) for value in row))
     return 0
 

@@ -7,6 +7,9 @@ FLOOR_MARGIN_DB = 25.0  # floor below the HD3 reading
 RISE_DB = 12.0          # HD3 rise for a doubled amplitude
 RISE_TOLERANCE_DB = 0.5
 POINTS_PER_CYCLE = 4    # of the highest frequency read, for the spline
+PRODUCT_ORDER = 9       # highest |m| + |n| of the products m f1 + n f2 kept out of the floor
+IM3_FLOOR_MARGIN_DB = 20.0  # floor below the two-blocker reading
+IM3_LEAST_RISE_DB = 11.0    # two-blocker rise for doubled blockers
 
 
 def coherent_samples(time, wave, f0, periods, highest=10):
@@ -96,12 +99,12 @@ def rejection_db(time, wave, f0, tone_hz, periods):
     return float(20.0 * np.log10(wanted / unwanted))
 
 
-def accept_floor(reading, margin_db=FLOOR_MARGIN_DB):
-    """Raise unless the floor is at least margin_db under the HD3 reading."""
-    hd3, floor = reading["hd3_dbc"], reading["floor_dbc"]
-    if not (np.isfinite(hd3) and floor <= hd3 - margin_db):
+def accept_floor(reading, margin_db=FLOOR_MARGIN_DB, figure="hd3"):
+    """Raise unless the floor is at least margin_db under the reading of figure."""
+    value, floor = reading[f"{figure}_dbc"], reading["floor_dbc"]
+    if not (np.isfinite(value) and floor <= value - margin_db):
         raise MeasurementError(f"floor {floor:.1f} dBc is not {margin_db:g} dB under "
-                               f"HD3 {hd3:.1f} dBc")
+                               f"{figure.upper()} {value:.1f} dBc")
     return reading
 
 
@@ -133,3 +136,77 @@ def intermodulation_dbc(time, wave, first_hz, second_hz, base_hz, periods):
     product = max(spectrum[int(round(place))] for place in bins[2:])
     with np.errstate(divide="ignore"):
         return float(20.0 * np.log10(product / wanted))
+
+
+def product_bins(first, second, order=PRODUCT_ORDER):
+    """Every bin m first + n second with |m| + |n| <= order, folded to positive bins.
+
+    DC and both tones are among them.
+    """
+    bins = set()
+    for m in range(-order, order + 1):
+        for n in range(abs(m) - order, order - abs(m) + 1):
+            bins.add(abs(m * first + n * second))
+    return bins
+
+
+def blocker_intermodulation(time, output, source, first_hz, second_hz, periods,
+                            order=PRODUCT_ORDER):
+    """The product of two blockers at 2 first_hz - second_hz, and the floor, in dBc.
+
+    The base 2 first_hz - second_hz must be positive, with both blockers on whole
+    multiples of it. The product is read at the output against the first blocker at
+    the input, both over the last periods periods of the base. The floor is the rms
+    per bin of the output from DC to twice the upper blocker, DC and every product up
+    to order left out, against the same blocker.
+    """
+    base = 2.0 * first_hz - second_hz
+    if not (base > 0 and first_hz > 0 and second_hz > 0):
+        raise MeasurementError(f"blockers at {first_hz:.6g} and {second_hz:.6g} Hz put "
+                               "no product at 2 f1 - f2 above DC")
+    multiples = [first_hz / base, second_hz / base]
+    if any(abs(value - round(value)) > 1e-6 for value in multiples):
+        raise MeasurementError(f"blockers at {first_hz:.6g} and {second_hz:.6g} Hz are not "
+                               f"on whole multiples of {base:.6g} Hz")
+    first, second = (int(round(value)) for value in multiples)
+    highest = 2 * max(first, second)
+
+    spectra = []
+    for wave in (output, source):
+        samples = coherent_samples(time, wave, base, periods, highest)
+        spectra.append(np.abs(np.fft.rfft(samples)) * 2.0 / samples.size)
+    output_spectrum, source_spectrum = spectra
+    periods = int(periods)
+
+    blocker = source_spectrum[first * periods]
+    if not blocker > 0:
+        raise MeasurementError("the first blocker is missing from the input")
+    excluded = {place * periods for place in product_bins(first, second, order)}
+    noise = [place for place in range(1, highest * periods + 1) if place not in excluded]
+    floor = np.sqrt(np.mean(output_spectrum[noise] ** 2))
+
+    with np.errstate(divide="ignore"):
+        return {
+            "blocker": blocker,
+            "im3_dbc": float(20.0 * np.log10(output_spectrum[periods] / blocker)),
+            "floor_dbc": float(20.0 * np.log10(floor / blocker)),
+        }
+
+
+def accept_im3_floor(reading, margin_db=IM3_FLOOR_MARGIN_DB):
+    """Raise unless the floor is at least margin_db under the two-blocker reading."""
+    return accept_floor(reading, margin_db, "im3")
+
+
+def check_im3_rise(im3_low_dbc, im3_high_dbc, least_db=IM3_LEAST_RISE_DB):
+    """The two-blocker rise for doubled blockers, which must reach least_db.
+
+    With the cubic of the wide transconductor cancelled, the product is mostly fifth
+    order and rises about 19 dB, not 12, so only a least rise is set. Numerical
+    residue does not rise and still fails.
+    """
+    rise = im3_high_dbc - im3_low_dbc
+    if not rise >= least_db:
+        raise MeasurementError(f"IM3 rises {rise:.2f} dB for doubled blockers, "
+                               f"under {least_db:g} dB")
+    return rise

@@ -1,8 +1,9 @@
 .subckt rq_bq1 INP INN OUTP OUTN VBN VBNC VBP VBPC VDD VSS
 
 * TRANSCONDUCTORS
-* gm1 reads (IN - OUT), gm2 reads (MID - OUT), both regrouped
-Xgm1 INP OUTP OUTN INN MIDP MIDN CMC1 VBN VBNC VBP VBPC VDD VSS rq_ota
+* gm1 reads (IN - OUT), gm2 reads (MID - OUT), both regrouped. Above the cutoff gm1 sees
+* a blocker whole, so it is the wide-range doublet variant; gm2 sees it after one pole.
+Xgm1 INP OUTP OUTN INN MIDP MIDN CMC1 VBN VBNC VBP VBPC VDD VSS rq_ota_wide
 Xgm2 MIDP OUTP OUTN MIDN OUTP OUTN CMC2 VBN VBNC VBP VBPC VDD VSS rq_ota
 Xcm1 MIDP MIDN INP INN CMC1 VBN VDD VSS rq_cmfb
 Xcm2 OUTP OUTN INP INN CMC2 VBN VDD VSS rq_cmfb

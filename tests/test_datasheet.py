@@ -268,6 +268,17 @@ def test_swing_post(tmp_path, monkeypatch, capsys):
     assert figures["gain_200_db"] == pytest.approx(0.0, abs=0.01)
 
 
+def test_swing_stops_past_the_crossing(tmp_path, monkeypatch, capsys):
+    for level in (200, 400, 800, 1600):
+        write_swing(tmp_path, level, -70.0 + 40 * np.log10(level / 200))
+    (tmp_path / "swing_3200.raw").write_text("garbled")
+    code, figures, _ = run(tmp_path, monkeypatch, capsys, "swing", "--levels",
+                           "200,400,800,1600,3200")
+    assert code == 0
+    assert "hd3_1600_dbc" in figures and "hd3_3200_dbc" not in figures
+    assert figures["amp_40dbc_vpp"] == pytest.approx(0.2 * 10 ** (30 / 40), rel=0.01)
+
+
 def test_swing_source_of_another_level_fails(tmp_path, monkeypatch, capsys):
     write_swing(tmp_path, 200, -70.0)
     write_swing(tmp_path, 400, -30.0, source_scale=0.5)

@@ -103,6 +103,123 @@ def test_hd3_missing_file_fails(tmp_path, monkeypatch, capsys):
     assert code != 0 and not figures and "hd3_200.raw" in error
 
 
+# BLOCKER
+CUTOFFS = {"nom": 99867.3, "max": 1698914.0}
+
+
+def write_blocker_run(path, base, im3_dbc, amplitude=0.05, noise=0.0):
+    """Half a period of the base to settle and one to read, the product im3_dbc under the
+    lower blocker at the input and the upper product 20 dB over it."""
+    time = np.arange(int(1.5 * 59 * 60) + 1) / (59 * 60 * base)
+    vin = amplitude * (np.sin(2 * np.pi * 30 * base * time)
+                       + np.sin(2 * np.pi * 59 * base * time))
+    vod = amplitude * (10 ** (-38 / 20) * np.sin(2 * np.pi * 30 * base * time + 1.0)
+                       + 10 ** (im3_dbc / 20) * np.sin(2 * np.pi * base * time)
+                       + 10 ** ((im3_dbc + 20) / 20) * np.sin(2 * np.pi * 88 * base * time))
+    vod = vod + np.random.default_rng(8).normal(0, noise, time.size)
+    write_raw(path, "Transient Analysis", {"time": time, "vod": vod, "vin": vin})
+
+
+def write_blocker(folder, readings, window=1, noise=0.0, skip=()):
+    """blocker_tones.raw and the four runs, readings[end] = (im3 at 100 and at 200 mVpp)."""
+    vectors = {"fc_nom": CUTOFFS["nom"], "fc_max": CUTOFFS["max"]}
+    for end, fc in CUTOFFS.items():
+        base = round(fc / 10)
+        vectors.update({f"first_{end}": 30.0 * base, f"second_{end}": 59.0 * base})
+        for level, amplitude, im3 in zip(("100", "200"), (0.05, 0.1), readings[end]):
+            name = f"blocker_{end}_{level}.raw"
+            if name not in skip:
+                write_blocker_run(folder / name, base, im3, amplitude, noise)
+    vectors["window"] = window
+    write_raw(folder / "blocker_tones.raw", "unknown",
+              {name: np.array([value]) for name, value in vectors.items()})
+
+
+def test_blocker(tmp_path, monkeypatch, capsys):
+    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -36.0)})
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
+    assert code == 0 and figures.pop("im3_floor_dbc") < -120
+    assert figures == {"im3_dbc": pytest.approx(-51.0, abs=0.1),
+                       "im3_nom_dbc": pytest.approx(-54.5, abs=0.1),
+                       "im3_max_dbc": pytest.approx(-51.0, abs=0.1),
+                       "im3_rise_nom_db": pytest.approx(19.0, abs=0.1),
+                       "im3_rise_max_db": pytest.approx(15.0, abs=0.1),
+                       "fc_nom_khz": pytest.approx(99.867, abs=1e-3),
+                       "fc_max_khz": pytest.approx(1698.9, abs=0.1)}
+    assert "larger product is at I_max" in error
+
+
+def test_blocker_picks_the_worse_current_in_either_order(tmp_path, monkeypatch, capsys):
+    write_blocker(tmp_path, {"nom": (-47.0, -28.0), "max": (-52.0, -33.0)})
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
+    assert code == 0
+    assert figures["im3_dbc"] == pytest.approx(-47.0, abs=0.1)
+    assert "larger product is at I_nom" in error
+
+
+@pytest.mark.parametrize("end", ["nom", "max"])
+def test_blocker_rise_under_11_db_fails(tmp_path, monkeypatch, capsys, end):
+    readings = {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)}
+    readings[end] = (readings[end][0], readings[end][0] + 10.5)
+    write_blocker(tmp_path, readings)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
+    assert code != 0 and not figures
+    assert f"I_{end}" in error and "rises 10.5" in error
+
+
+def test_blocker_high_floor_fails(tmp_path, monkeypatch, capsys):
+    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)}, noise=5e-4)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
+    assert code != 0 and not figures and "floor" in error
+
+
+def test_blocker_level_not_doubled_fails(tmp_path, monkeypatch, capsys):
+    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)})
+    base = round(CUTOFFS["max"] / 10)
+    write_blocker_run(tmp_path / "blocker_max_200.raw", base, -32.0, amplitude=0.2)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
+    assert code != 0 and not figures and "not 2" in error
+
+
+@pytest.mark.parametrize("name", ["blocker_tones.raw", "blocker_nom_100.raw",
+                                  "blocker_max_200.raw"])
+def test_blocker_missing_file_fails(tmp_path, monkeypatch, capsys, name):
+    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)})
+    (tmp_path / name).unlink()
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
+    assert code != 0 and not figures and name in error
+
+
+@pytest.mark.parametrize("name", ["blocker_tones.raw", "blocker_max_100.raw"])
+def test_blocker_garbled_file_fails(tmp_path, monkeypatch, capsys, name):
+    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)})
+    data = (tmp_path / name).read_bytes()
+    (tmp_path / name).write_bytes(data[:len(data) - 12])
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
+    assert code != 0 and not figures and name in error and "truncated" in error
+
+
+def test_blocker_missing_input_vector_fails(tmp_path, monkeypatch, capsys):
+    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)})
+    time = np.linspace(0, 1.5 / 9987, 2000)
+    write_raw(tmp_path / "blocker_nom_200.raw", "Transient Analysis",
+              {"time": time, "vod": np.sin(2 * np.pi * 9987 * time)})
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
+    assert code != 0 and not figures and "no vector vin" in error
+
+
+def test_blocker_window_longer_than_run_fails(tmp_path, monkeypatch, capsys):
+    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)}, window=2)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
+    assert code != 0 and not figures and "shorter" in error
+
+
+def test_blocker_tones_off_the_cutoff_fail(tmp_path, monkeypatch, capsys):
+    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)})
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker", "--first", "2.5")
+    assert code != 0 and not figures and "times the cutoff" in error
+
+
 # FUNCTION
 def write_two_tones(path, rejection_db):
     time = np.linspace(0, 400e-6, 20001)

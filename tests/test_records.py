@@ -35,3 +35,4 @@ def test_run_without_header_fails(tmp_path):
         find_runs(tmp_path)
     with pytest.raises(MeasurementError):
         find_runs(tmp_path / "spec" / "none")
+

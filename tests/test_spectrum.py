@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from rodquad import MeasurementError
-from rodquad.spectrum import (accept_floor, check_rise, coherent_samples, harmonic_distortion,
-                              intermodulation_dbc, rejection_db)
+from rodquad.spectrum import (accept_floor, accept_im3_floor, blocker_intermodulation,
+                              check_im3_rise, check_rise, coherent_samples, harmonic_distortion,
+                              intermodulation_dbc, product_bins, rejection_db)
 
 F0 = 10e3
 AMPLITUDE = 0.05  # 100 mVpp differential
@@ -176,3 +177,96 @@ def test_intermodulation_off_bin_fails():
     time = np.arange(4 * 4000 + 1) / (4000 * 2e3)
     with pytest.raises(MeasurementError):
         intermodulation_dbc(time, np.sin(2 * np.pi * 10e3 * time), 10e3, 11e3, 2e3, 1)
+
+
+# TWO BLOCKERS
+BASE = 9987.0
+FIRST, SECOND = 30 * BASE, 59 * BASE
+
+
+def blockers(im3_dbc, upper_dbc=-25.0, noise_dbc=None, time=None, seed=6):
+    """Input and output of two blockers, the upper one 3 dB under the lower at the input,
+    with the product at 2 f1 - f2 im3_dbc and the one at 2 f2 - f1 upper_dbc under the
+    lower blocker at the input. noise_dbc sets a white floor per bin of one period."""
+    if time is None:
+        time = np.arange(int(1.5 * 59 * 80) + 1) / (59 * 80 * BASE)
+    low, high = 0.05, 0.05 * 10 ** (-3 / 20)
+    source = (low * np.sin(2 * np.pi * FIRST * time)
+              + high * np.sin(2 * np.pi * SECOND * time + 0.4))
+    output = (low * 10 ** (-38 / 20) * np.sin(2 * np.pi * FIRST * time + 1.1)
+              + high * 10 ** (-62 / 20) * np.sin(2 * np.pi * SECOND * time + 2.0)
+              + low * 10 ** (im3_dbc / 20) * np.sin(2 * np.pi * BASE * time + 0.7)
+              + low * 10 ** (upper_dbc / 20) * np.sin(2 * np.pi * 88 * BASE * time)
+              + low * 10 ** (-70 / 20) * np.sin(2 * np.pi * 29 * BASE * time)
+              + low * 10 ** (-75 / 20) * np.sin(2 * np.pi * 117 * BASE * time))
+    if noise_dbc is not None:
+        count = 59 * 80
+        sigma = low * 10 ** (noise_dbc / 20) * np.sqrt(count) / 2
+        output = output + np.random.default_rng(seed).normal(0, sigma, time.size)
+    return time, output, source
+
+
+@pytest.mark.parametrize("im3", [-54.5, -35.0])
+def test_known_product_against_the_lower_blocker(im3):
+    reading = accept_im3_floor(blocker_intermodulation(*blockers(im3), FIRST, SECOND, 1))
+    assert reading["im3_dbc"] == pytest.approx(im3, abs=0.5)
+    assert reading["blocker"] == pytest.approx(0.05, rel=1e-3)
+    assert reading["floor_dbc"] < -150
+
+
+def test_product_on_a_non_uniform_grid():
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(0.3, 1.0, 20000) / (59 * 100 * BASE)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.append(time[time < 1.5 / BASE], 1.5 / BASE)
+    reading = blocker_intermodulation(*blockers(-54.5, time=time), FIRST, SECOND, 1)
+    assert reading["im3_dbc"] == pytest.approx(-54.5, abs=0.5)
+    assert reading["floor_dbc"] < -120
+
+
+def test_floor_reads_per_bin_and_leaves_the_products_out():
+    reading = blocker_intermodulation(*blockers(-54.5, noise_dbc=-90.0), FIRST, SECOND, 1)
+    assert reading["floor_dbc"] == pytest.approx(-90.0, abs=1.5)
+    assert accept_im3_floor(reading) is reading
+
+
+def test_noisy_floor_fails():
+    reading = blocker_intermodulation(*blockers(-54.5, noise_dbc=-70.0), FIRST, SECOND, 1)
+    assert reading["im3_dbc"] == pytest.approx(-54.5, abs=1.0)
+    with pytest.raises(MeasurementError, match="floor"):
+        accept_im3_floor(reading)
+
+
+def test_missing_product_is_not_accepted():
+    reading = blocker_intermodulation(*blockers(-np.inf), FIRST, SECOND, 1)
+    with pytest.raises(MeasurementError, match="floor"):
+        accept_im3_floor(reading)
+
+
+def test_product_bins_fold_to_positive():
+    bins = product_bins(30, 59, 3)
+    assert {0, 1, 29, 30, 59, 60, 88, 89, 90, 118, 119, 148, 177} == bins
+    assert 28 not in bins and 28 in product_bins(30, 59, 5)
+
+
+@pytest.mark.parametrize("first, second", [(FIRST + 3.0, SECOND), (SECOND, FIRST),
+                                           (FIRST, 2 * FIRST)])
+def test_blockers_off_the_base_fail(first, second):
+    with pytest.raises(MeasurementError, match="blockers"):
+        blocker_intermodulation(*blockers(-54.5), first, second, 1)
+
+
+def test_product_window_longer_than_run_fails():
+    with pytest.raises(MeasurementError, match="shorter"):
+        blocker_intermodulation(*blockers(-54.5), FIRST, SECOND, 2)
+
+
+@pytest.mark.parametrize("rise", [11.0, 12.0, 19.0, 24.0])
+def test_im3_rise_passes(rise):
+    assert check_im3_rise(-54.5, -54.5 + rise) == pytest.approx(rise)
+
+
+@pytest.mark.parametrize("rise", [10.9, 6.0, 0.0, -6.0, np.nan])
+def test_im3_rise_fails(rise):
+    with pytest.raises(MeasurementError, match="rises"):
+        check_im3_rise(-54.5, -54.5 + rise)
