@@ -7,7 +7,8 @@ the plan was changed as stated. No limit was eased. A second reading of the plan
 case C1. Cases C2 to C4 and findings S1 and S5 came with the crossings and the drawn
 biquad 2, and findings S2, S3, S4 and S6 with the model. A review of the built filter in a
 receiver's conditions added P1 (the input common mode), and a reading of the plan for it
-added B3, B4, B5 and T5. Each entry names the row or run that covers it.
+added B3, B4, B5 and T5. The same review found P2 (out-of-band blockers), and the reading
+of its plan added B1 and B2. Each entry names the row or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -226,3 +227,44 @@ added B3, B4, B5 and T5. Each entry names the row or run that covers it.
      - cmin bench: largest cutoff shift within +-100 mV of -1.02%, -0.80% and +1.15% at
        I_nom, and -0.68%, -0.62% and -0.74% at I_max, at tt, ss_cold and ff_hot, from the
        closing ``signoff run``. The 1% aim is missed at I_nom at tt and ff_hot.
+   * - P2
+     - Two blockers of 100 mVpp each at 3.0 fc and 5.9 fc put an IM3 product at 0.1 fc, in
+       the channel. Above the cutoff the output of biquad 1 is small, so transconductor 1
+       of biquad 1 sees each blocker whole on a plain tanh pair.
+     - high
+     - Transconductor 1 of biquad 1 is rq_ota_wide, whose two input pairs are multi-tanh
+       doublets of W ratio 4 (unit devices W 4 L 2), with tails, folding sources and
+       output branch scaled for the same Gm and the wider current range. The other three
+       stay rq_ota.
+     - Row blocker at every corner (at most -40 dBc, worse of I_nom and I_max): -51.8,
+       -47.8 and -56.5 dBc at tt, ss_cold and ff_hot, against -30.7, -27.7 and -34.2 dBc
+       with rq_ota in that place (the same bench, read without its rise check). The aim of
+       -50 dBc is missed at ss_cold (failure log, three attempts). ``make blocker-mismatch``
+       (five samples at tt): -51.1 to -54.3 dBc.
+   * - B1
+     - With the cubic cancelled the two-blocker product is mostly fifth order and rises
+       about 19 dB for blockers 6 dB higher, so a bench that asks for a 12 dB rise never
+       prints for the intended circuit. An ideal doublet misses -50 dBc at ss_cold.
+     - high
+     - The blocker bench asks for a rise of 11 dB or more at 200 mVpp and prints both rises.
+       Its floor, from the bins that hold no product up to order 9, must lie 20 dB under
+       the reading.
+     - Row blocker: rises of 23.7 and 16.4 dB (I_nom, I_max) at tt, 21.1 and 16.2 dB at
+       ss_cold, 27.9 and 16.9 dB at ff_hot, floors at -135, -127 and -132 dBc. Once, outside
+       CI at tt, a halved step moved the reading 0.005 dB and three times the settling
+       under 0.001 dB. A triplet tried for the -50 dBc aim rose only 5.3 dB at tt and I_max
+       and was withheld (failure log).
+   * - B2
+     - With the doublet the in-band HD3 falls to about -100 to -106 dBc, while a model that
+       treats every transconductor as rq_ota stays near -84 dBc, so model_agreement fails.
+     - high
+     - The model carries rq_ota_wide as its own sum of offset tanh pairs, fitted to its own
+       DC sweep at each tuning current, and the modulation of every tail by the 2f ripple
+       that the input puts on VBN through the tail copies of rq_bias. The hd3 bench's floor
+       and rise checks and ``make step`` were rerun at the new level.
+     - Row model_agreement is not met and stands in ``signoff/pending``: 3.54, 6.06 and
+       0.70 dB at tt, ss_cold and ff_hot (limit 3 dB), three attempts in the failure log.
+       model_hd3_200 is met. The hd3 bench reads -103.5, -105.6 and -90.5 dBc with floors
+       under -200 dBc and rises of 12.22, 12.28 and 11.98 dB, and ``make step`` moves each
+       reading by under 0.01 dB at T/4000. The model's two-blocker IM3 at I_nom is within
+       0.9 dB of the blocker bench at every corner.

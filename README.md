@@ -10,7 +10,9 @@ scales with it. At a 100 kHz cutoff the filter draws under 7 uW from 1.8 V.
 Each transconductor reads (Vin - Vout) on one input pair and (Vmid - Vout) on the other.
 In the passband the output follows the input, so each weak-inversion pair sees only a
 small difference signal, and the third harmonic stays far below the tanh limit of a
-conventional gm-C stage.
+conventional gm-C stage. Above the cutoff that no longer holds for transconductor 1 of
+biquad 1, which sees an out-of-band blocker whole, so its input pairs are multi-tanh doublets
+(rq_ota_wide, see Design notes).
 
 The filter takes its common mode from its input. Each CMFB compares its OTA's outputs with
 its own biquad's input, and the bias reads the input pins for its tail-voltage copies, so
@@ -36,55 +38,59 @@ and ff_hot (ff, 1.98 V, 85 C, passives low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function (500 kHz tone under the 10 kHz tone) | at least 40 dB | 74.6 dB | 71.3 dB | 78.5 dB |
-| cutoff at I_nom = 145 nA | 85 to 115 kHz | 100.1 kHz | | |
-| tune_low, cutoff at I_nom/20 | at most 10 kHz | 5.21 kHz | 5.20 kHz | 5.18 kHz |
-| tune_high, cutoff at 20 I_nom | at least 1000 kHz | 1715 kHz | 1705 kHz | 1690 kHz |
-| tune_gain_max, both ends | at most 1 dB | 0.001 dB | -0.002 dB | 0.011 dB |
-| tune_gain_min, both ends | at least -1 dB | -0.42 dB | -0.46 dB | -0.38 dB |
-| tune_stop, gain at twice the cutoff | at most -20 dB | -23.6 dB | -23.4 dB | -23.7 dB |
-| hd3, 100 mVpp at 10 kHz, 100 kHz cutoff | at most -40 dBc | -84.7 dBc | -81.9 dBc | -85.8 dBc |
-| noise, 100 Hz to 1 MHz, estimated from .noise | at most 500 uVrms | 249 uVrms | 215 uVrms | 290 uVrms |
-| noise_stretch | at most 300 uVrms (stretch) | 249 uVrms | | |
-| offset, sigma of 30 mismatch samples | at most 8 mV | 2.60 mV | | |
-| cm_pm_low, CM loop phase margin at I_min | at least 55 deg | 79.4 deg | 80.1 deg | 78.0 deg |
-| cm_pm_high, CM loop phase margin at I_max | at least 55 deg | 66.2 deg | 67.7 deg | 65.1 deg |
-| startup, CM error after a supply ramp | at most 20 mV | 1.5 mV | 2.6 mV | 8.1 mV |
-| power at 100 kHz cutoff, 1.8 V | at most 7 uW | 5.31 uW | | |
-| model_agreement, model HD3 against the transistors (model) | at most 3 dB | 0.47 dB | 0.41 dB | 1.38 dB |
-| model_hd3_200, 200 mVpp at 10 kHz (model) | at most -40 dBc (stretch) | -72.2 dBc | -69.4 dBc | -75.1 dBc |
+| function (500 kHz tone under the 10 kHz tone) | at least 40 dB | 72.3 dB | 69.4 dB | 77.2 dB |
+| cutoff at I_nom = 145 nA | 85 to 115 kHz | 99.95 kHz | | |
+| tune_low, cutoff at I_nom/20 | at most 10 kHz | 5.22 kHz | 5.21 kHz | 5.21 kHz |
+| tune_high, cutoff at 20 I_nom | at least 1000 kHz | 1699 kHz | 1685 kHz | 1680 kHz |
+| tune_gain_max, both ends | at most 1 dB | -0.001 dB | -0.004 dB | 0.009 dB |
+| tune_gain_min, both ends | at least -1 dB | -0.41 dB | -0.44 dB | -0.35 dB |
+| tune_stop, gain at twice the cutoff | at most -20 dB | -23.6 dB | -23.4 dB | -23.8 dB |
+| hd3, 100 mVpp at 10 kHz, 100 kHz cutoff | at most -40 dBc | -103.5 dBc | -105.6 dBc | -90.5 dBc |
+| noise, 100 Hz to 1 MHz, estimated from .noise | at most 500 uVrms | 262 uVrms | 226 uVrms | 304 uVrms |
+| noise_stretch | at most 300 uVrms (stretch) | 262 uVrms | | |
+| offset, sigma of 30 mismatch samples | at most 8 mV | 3.73 mV | | |
+| cm_pm_low, CM loop phase margin at I_min | at least 55 deg | 79.5 deg | 80.2 deg | 78.1 deg |
+| cm_pm_high, CM loop phase margin at I_max | at least 55 deg | 66.3 deg | 67.9 deg | 65.1 deg |
+| startup, CM error after a supply ramp | at most 20 mV | 1.6 mV | 2.6 mV | 8.1 mV |
+| power at 100 kHz cutoff, 1.8 V | at most 7 uW | 5.83 uW | | |
+| model_agreement, model HD3 against the transistors (model) | at most 3 dB | 3.54 dB, missed | 6.06 dB, missed | 0.70 dB |
+| model_hd3_200, 200 mVpp at 10 kHz (model) | at most -40 dBc (stretch) | -87.9 dBc | -87.4 dBc | -77.8 dBc |
 
 Every row above comes from the transistors except the two marked model, which come from the
-Python model with the OTA characterised at the same corner. The startup row reads each OTA
+Python model with the OTAs characterised at the same corner. model_agreement is missed at tt
+and ss_cold, and it stands in `signoff/pending`. Once the doublet cancels most of its cubic,
+the in-band HD3 sits near -104 dBc, where a 2f ripple on VBN that the model does not carry
+sets the difference. Its three attempts are in the [failure log](doc/failures.md). The startup row reads each OTA
 output against its own biquad's input common mode, with the input held at 0.9 V and with a
 driving stage that ramps up with the supply and settles at half of it, and gives the worse
 case. The [datasheet](doc/datasheet.md) gives every figure with its condition and source, and
 the curves.
 
-The project adds rows of its own. Two hold the filter where a receiver drives it.
+The project adds rows of its own. Three hold the filter where a receiver drives it.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | cm_range, input common-mode offset from 0.9 V with the cutoff within 3% and the passband and stop figures held, worse of I_nom and I_max | at least 100 mV | 150 mV | 150 mV | 150 mV |
-| cmrr, 1 kHz at I_nom, worst of 30 mismatch samples | at least 50 dB | 56.2 dB (median 67.1 dB) | | |
+| cmrr, 1 kHz at I_nom, worst of 30 mismatch samples | at least 50 dB | 56.2 dB (median 65.1 dB) | | |
+| blocker, two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff, product at 2 f1 - f2 against one blocker at the input, worse of I_nom and I_max | at most -40 dBc | -51.8 dBc | -47.8 dBc | -56.5 dBc |
 
 The cmin bench steps the input common mode from 150 mV under 0.9 V to 150 mV over it in
 25 mV steps, so 150 mV is the whole sweep. Within +-100 mV the cutoff moves by at most
--1.02%, -0.80% and +1.15% at I_nom and -0.68%, -0.62% and -0.74% at I_max, at tt, ss_cold
+-1.04%, -0.86% and +1.19% at I_nom and +0.69%, +0.52% and -0.89% at I_max, at tt, ss_cold
 and ff_hot. We aim for 1%, which the tt and ff_hot figures at I_nom miss slightly.
 
 Five more rows run on fixed-seed mismatch samples at tt, and each sample must hold.
 
 | Row | Limit | Range over the samples |
 |---|---|---|
-| offset_cm, worst OTA output common mode against its biquad's input, 30 samples | at most 20 mV | 2.4 to 13.6 mV |
-| offset_fc, cutoff at I_nom, 30 samples | 85 to 115 kHz | 95.2 to 103.5 kHz |
-| offset_gain_max, 30 samples | at most 1 dB | -0.022 to 0.011 dB |
-| offset_gain_min, 30 samples | at least -1 dB | -0.48 to -0.28 dB |
-| function_mismatch, two tones, 10 samples | at least 40 dB | 72.3 to 77.4 dB |
+| offset_cm, worst OTA output common mode against its biquad's input, 30 samples | at most 20 mV | 2.4 to 10.9 mV |
+| offset_fc, cutoff at I_nom, 30 samples | 85 to 115 kHz | 94.5 to 104.9 kHz |
+| offset_gain_max, 30 samples | at most 1 dB | -0.023 to 0.012 dB |
+| offset_gain_min, 30 samples | at least -1 dB | -0.46 to -0.25 dB |
+| function_mismatch, two tones, 10 samples | at least 40 dB | 68.4 to 75.7 dB |
 
 Two more rows of its own hold the model. model_fc, the model's cutoff at I_nom from small-signal
-readings alone (85 to 115 kHz at tt), reads 97.1 kHz and catches the planted fault
+readings alone (85 to 115 kHz at tt), reads 96.7 kHz and catches the planted fault
 pair_sizing. ota_offset_sigma prints the input offset of one OTA over 30 samples at tt
 (2.42 mV), which the model carries to the output, and has no limit of its own.
 
@@ -97,16 +103,56 @@ LVS. Its area is 56,355 um^2. The bq2_f0 row (biquad 2 alone, extracted, at I_no
 
 The picture is generated from the built GDS by `make layout-png` (layout/png.py). The
 cutoff bench also prints the natural frequency and Q of each biquad. At tt they are
-100.2 kHz and 0.542 for biquad 1 and 99.5 kHz and 1.309 for biquad 2, against a Q of 0.541
+100.2 kHz and 0.541 for biquad 1 and 99.5 kHz and 1.309 for biquad 2, against a Q of 0.541
 and 1.307 for the Butterworth response.
 
-`.ci/run` on a clean clone took 301 s on 8 cores for that run (262 extractor tests, both
-configurations, their faults). Both configurations end SIGNOFF PASS, and `signoff/pending`
-is empty.
+`.ci/run` on a clean clone took 840 s on 8 cores for that run (344 extractor tests, both
+configurations, their faults), with `make records` sharing the cores. signoff/rq_bq2.toml ends
+SIGNOFF PASS. signoff/rodquad.toml ends SIGNOFF OPEN, because model_agreement is missed and
+stands in `signoff/pending`, the one row there.
 
 The same table comes out of any run with
 `python3 -m rodquad.results build/signoff/rodquad/spec/values.csv`. Items not built or not
 met are listed with their reasons in `signoff/pending`, which CI prints.
+
+## Design notes
+
+### Blockers
+
+In band each pair of transconductor 1 of biquad 1 sees only the small difference of input
+and output, but above the cutoff the output of biquad 1 is small and the pair sees an
+out-of-band blocker whole. Two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff
+then put an IM3 product at 0.1 fc, in the channel. That one transconductor is therefore
+rq_ota_wide. Each of its two input pairs is a multi-tanh doublet, two pairs in parallel
+whose halves differ in W by a ratio of 4, built of W 4 L 2 units, one in the narrow half and
+four in the wide.
+Each pair then carries a built-in offset of n U_T ln 4, and the cubic terms of the two pairs
+nearly cancel. A ratio of 2 + sqrt(3) cancels the cubic exactly at zero input, and 4 leaves
+a small cubic that cancels part of the fifth-order term at the blocker level. Its Gm per unit
+of tail current is 0.64 of a plain pair, so its tails carry 1.56 times rq_ota's, and its
+output branch is nearly doubled (0.94 I_t a side) to carry the doublet's wider current range.
+The other three transconductors see the blockers after one or more poles and stay rq_ota.
+
+The trade, each figure from the bench named beside it, in the closing `signoff run` unless the
+row says otherwise (the rq_ota column is the closing run of the design before this change):
+
+| Figure | rq_ota in that place | rq_ota_wide | Run |
+|---|---|---|---|
+| Two-blocker IM3, worse of I_nom and I_max, tt / ss_cold / ff_hot | -30.7 / -27.7 / -34.2 dBc | -51.8 / -47.8 / -56.5 dBc | blocker bench (the rq_ota column on a copy of the tree, read without the rise check, because that product compresses at 200 mVpp) |
+| In-band HD3, 100 mVpp at 10 kHz, tt / ss_cold / ff_hot | -84.7 / -81.9 / -85.8 dBc | -103.5 / -105.6 / -90.5 dBc | hd3 bench |
+| Input for -40 dBc HD3 at 10 kHz, tt / ss_cold | 0.89 / 0.75 Vpp | 1.52 / 1.35 Vpp | swing bench of the datasheet |
+| Power at 100 kHz, tt | 5.31 uW | 5.83 uW | power bench |
+| Noise, 100 Hz to 1 MHz, tt / ss_cold / ff_hot | 249 / 215 / 290 uVrms | 262 / 226 / 304 uVrms | noise bench |
+| Output offset sigma, 30 samples at tt | 2.60 mV | 3.73 mV | offset bench (the added devices change every draw) |
+| Gate area of the transconductor | 737 um^2 | 1148 um^2 | sum of W L in the two netlists (not drawn) |
+
+The aim of -50 dBc at every corner is missed at ss_cold by 2.2 dB. At -20 C each pair sees
+about 0.42 of 2 n U_T per blocker, where an ideal doublet of ratio 4 gives -48.7 dBc, so the
+product there is the doublet's own fifth-order term. A triplet read -61.9 dBc at ss_cold but
+sat near a null of its higher terms at tt and ff_hot, where the bench withholds a reading
+that does not rise 11 dB at 200 mVpp. The attempts are in the [failure log](doc/failures.md).
+The doublet's cancellation depends on matching, and `make blocker-mismatch` reads five
+fixed-seed samples at tt: -51.1 to -54.3 dBc, every one limited at I_max.
 
 ## Checks outside CI
 
@@ -114,15 +160,18 @@ These make targets were run once on 2026-12-23 on the design above.
 
 | Target | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `make margins`, smallest Vds - Vdsat at I_max, input common mode 0.9 V | 104.9 mV | 47.8 mV | 128.6 mV |
-| `make margins`, the same at 0.8 V | 45.9 mV | 25.5 mV | 67.3 mV |
-| `make margins`, the same at 1.0 V | 104.9 mV | 47.8 mV | 128.6 mV |
+| `make margins`, smallest Vds - Vdsat at I_max, input common mode 0.9 V | 80.3 mV | 47.8 mV | 100.7 mV |
+| `make margins`, the same at 0.8 V | 34.1 mV | 13.4 mV | 55.8 mV |
+| `make margins`, the same at 1.0 V | 79.7 mV | 47.8 mV | 100.1 mV |
 | `make margins`, smallest at I_min, all devices, 0.9 V | -40.6 mV | 25.8 mV | -77.1 mV |
-| `make margins`, smallest at I_min without the four VBN drain copies, 0.8 to 1.0 V | 61.9 mV | 55.4 mV | 69.9 mV |
-| `make step`, hd3 at T/2000 and T/4000 | -84.720 and -84.720 dBc | -81.908 and -81.908 dBc | -85.784 and -85.784 dBc |
+| `make margins`, smallest at I_min without the four VBN drain copies, 0.8 to 1.0 V | 44.2 mV | 40.1 mV | 49.0 mV |
+| `make step`, hd3 at T/2000 and T/4000 | -103.52 and -103.52 dBc | -105.60 and -105.60 dBc | -90.533 and -90.533 dBc |
+| `make blocker-mismatch`, two-blocker IM3 of five samples | -51.1 to -54.3 dBc | | |
 
-At I_max and 0.8 V the tightest devices are the halves of the VBN diode, which copy the OTA
-tails. At 1.0 V the CMFB pairs keep 99.9 mV at ss_cold, against 3.8 mV with the first CMFB
+At I_max and 0.8 V the tightest devices are the tails of rq_ota_wide, whose doublets carry
+0.78 I_t through one to four W 4 units a half and so sit lower than rq_ota's pairs (13.4 mV
+at ss_cold, against 25.5 mV for the VBN diode halves before). At 0.9 V the tightest at I_max
+are its five folding sources a side (61.6 mV at ss_cold), and at I_min its sinks. At 1.0 V the CMFB pairs keep 99.9 mV at ss_cold, against 3.8 mV with the first CMFB
 loads (failure log). At I_min the OTA tail node sits above VBN, so the four devices in rq_bias
 that hold the VBN diode drains at the tail voltage (XM25 to XM28) fall into triode there
 (down to -134.7 mV at ff_hot and 1.0 V). They only give up their correction of the tail
@@ -131,16 +180,24 @@ schematic of biquad 2, because device names survive only there.
 
 `make records` runs the model bench at the three corners and the OTA offset bench on 30
 samples, then the model's HD3 against amplitude and tone frequency at I_min, I_nom and I_max,
-in-band IM3 and the conventional grouping, beside five transistor points. It also runs the
-cutoff, hd3 and cmrr benches on the transistors at tt and ss_cold with the input common mode
-at 0.8, 0.9 and 1.0 V. `make datasheet` runs it, then the transistor figures of the datasheet
-at tt and ss_cold (PSRR, CMRR, group delay, settling after a tuning step, the input for
--40 dBc HD3, the response and noise density) and the plots. Both ran once on 2026-12-23, and
-their figures are in the datasheet.
-Of the five transistor points, the one at ss_cold and 50 kHz rises 12.51 dB at twice the
-amplitude, outside 12.0 +- 0.5 dB, so it is listed there and not taken as a third-order
-reading. At 0.8 and 1.0 V of input common mode the cutoff at I_nom stays within 1.0% of its
-value at 0.9 V, HD3 within 1.3 dB and the worst CMRR within 0.2 dB, at tt and ss_cold.
+in-band IM3 and the conventional grouping, beside transistor points: HD3 at 10 kHz and at
+fc/2 (50 kHz) at 100 and 200 mVpp and at 0.8 Vpp at 10 kHz, at tt and ss_cold, HD3 at I_max
+at tt, and the two-blocker IM3 at 25, 50, 100 and 200 mVpp a blocker at I_nom and I_max, at
+tt and ss_cold, each with the model beside it. It also runs the cutoff, hd3 and cmrr benches
+on the transistors at tt and ss_cold with the input common mode at 0.8, 0.9 and 1.0 V.
+`make datasheet` runs it, then the transistor figures of the datasheet at tt and ss_cold
+(PSRR, CMRR, group delay, settling after a tuning step, the input for -40 dBc HD3, the
+response and noise density) and the plots. Both ran once on 2026-12-23 on the design above, the datasheet as its
+steps one by one, and their figures are in the datasheet.
+
+Three record points are listed misses. The ss_cold point at 50 kHz rises 12.70 dB at twice
+the amplitude, outside 12.0 +- 0.5 dB, so it is not taken as a third-order reading. The hd3
+bench at ss_cold and 0.8 V of input common mode rises 12.80 dB and prints no value. At 25 and
+50 mVpp and I_nom the two-blocker product of the transistors sits near a null of the
+doublet's terms (-90.3 and -94.1 dBc at tt, -111.0 and -72.4 dBc at ss_cold) and does not rise
+as a product does, so the model is 6 to 27 dB off there. At 0.8 and 1.0 V of input common mode
+the cutoff at I_nom stays within 1.1% of its value at 0.9 V and the worst CMRR within 0.4 dB,
+at tt and ss_cold, and HD3 reads -115.2 and -89.3 dBc at tt.
 
 `make crossings` runs the cutoff, tune, cmloop and startup benches at nine crossings of
 process, supply, temperature and passives that the three signed corners do not combine
@@ -148,19 +205,19 @@ process, supply, temperature and passives that the three signed corners do not c
 information, which the tuning current absorbs. Every other figure meets its row. The cmin
 and cmrr benches were not run at the crossings. We aim for
 20% margin on the tuning range at every crossing (at least 1200 kHz at I_max and at most
-8.3 kHz at I_min), and the worst are 1310 kHz and 6.84 kHz.
+8.3 kHz at I_min), and the worst are 1301 kHz and 6.86 kHz.
 
 | Crossing | Process, supply, temperature, passives | cutoff (kHz) | tune_low (kHz) | tune_high (kHz) | tune_gain_max (dB) | tune_gain_min (dB) | tune_stop (dB) | cm_pm_low (deg) | cm_pm_high (deg) | startup (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_typ | ss, 1.62 V, -20 C, typical | 114.5 | 5.87 | 1930 | -0.002 | -0.41 | -23.9 | 79.1 | 65.9 | 2.6 |
-| ff_hot_lowv | ff, 1.62 V, 85 C, low | 95.7 | 5.04 | 1684 | 0.010 | -0.38 | -23.8 | 78.1 | 65.2 | 6.2 |
-| ff_hot_lowv_high | ff, 1.62 V, 85 C, high | 74.4 | 3.93 | 1310 | 0.010 | -0.47 | -22.7 | 80.2 | 69.0 | 6.2 |
-| ss_cold_low | ss, 1.62 V, -20 C, low | 130.5 | 6.69 | 2199 | -0.002 | -0.35 | -24.6 | 78.0 | 63.8 | 2.6 |
-| ff_hot_high | ff, 1.98 V, 85 C, high | 76.0 | 4.03 | 1316 | 0.011 | -0.48 | -22.7 | 80.1 | 68.9 | 8.1 |
-| tt_cold_low | tt, 1.8 V, -20 C, low | 132.6 | 6.84 | 2212 | -0.001 | -0.35 | -24.5 | 77.8 | 63.5 | 2.3 |
-| tt_cold_high | tt, 1.8 V, -20 C, high | 102.7 | 5.32 | 1718 | -0.001 | -0.46 | -23.3 | 80.0 | 67.4 | 2.3 |
-| tt_hot_low | tt, 1.8 V, 85 C, low | 96.5 | 5.08 | 1687 | 0.009 | -0.38 | -23.8 | 78.1 | 65.3 | 5.9 |
-| tt_hot_high | tt, 1.8 V, 85 C, high | 75.0 | 3.96 | 1312 | 0.009 | -0.47 | -22.8 | 80.2 | 69.1 | 5.9 |
+| ss_cold_typ | ss, 1.62 V, -20 C, typical | 114.2 | 5.89 | 1910 | -0.004 | -0.40 | -23.9 | 79.2 | 66.0 | 2.6 |
+| ff_hot_lowv | ff, 1.62 V, 85 C, low | 95.7 | 5.07 | 1675 | 0.007 | -0.35 | -23.8 | 78.2 | 65.3 | 6.2 |
+| ff_hot_lowv_high | ff, 1.62 V, 85 C, high | 74.3 | 3.95 | 1301 | 0.007 | -0.45 | -22.8 | 80.3 | 69.0 | 6.2 |
+| ss_cold_low | ss, 1.62 V, -20 C, low | 130.1 | 6.70 | 2176 | -0.004 | -0.33 | -24.6 | 78.1 | 64.0 | 2.6 |
+| ff_hot_high | ff, 1.98 V, 85 C, high | 75.9 | 4.05 | 1306 | 0.009 | -0.45 | -22.8 | 80.2 | 69.0 | 8.1 |
+| tt_cold_low | tt, 1.8 V, -20 C, low | 132.3 | 6.86 | 2192 | -0.003 | -0.34 | -24.5 | 77.9 | 63.6 | 2.3 |
+| tt_cold_high | tt, 1.8 V, -20 C, high | 102.4 | 5.33 | 1698 | -0.003 | -0.45 | -23.4 | 80.1 | 67.5 | 2.3 |
+| tt_hot_low | tt, 1.8 V, 85 C, low | 96.4 | 5.10 | 1677 | 0.007 | -0.35 | -23.9 | 78.2 | 65.4 | 5.9 |
+| tt_hot_high | tt, 1.8 V, 85 C, high | 75.0 | 3.98 | 1302 | 0.007 | -0.44 | -22.9 | 80.3 | 69.2 | 5.9 |
 
 ## Use
 
@@ -173,6 +230,7 @@ make step       # hd3 at T/2000 and T/4000, each corner
 make crossings  # the shortest benches at nine crossings of corner, supply and passives
 make layout-png # doc/rq_bq2_layout.png from the built GDS
 make records    # the model's HD3 sweeps, noise and offset beside transistor points
+make blocker-mismatch # the two-blocker bench on five mismatch samples at tt
 make datasheet  # records, then the datasheet's transistor figures and its plots in doc/
 ```
 
@@ -197,7 +255,7 @@ common mode is the driving stage's, within the 0.8 to 1.0 V that the cm_range ro
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: rq_ota, rq_cmfb, rq_bias, rq_bq1, rq_bq2, rq_filter |
+| spice/ | one subcircuit a file: rq_ota, rq_ota_wide, rq_cmfb, rq_bias, rq_bq1, rq_bq2, rq_filter |
 | benches/ | ngspice testbenches, one a figure group, and the crossing corners |
 | layout/ | Magic script of biquad 2 and the script of its picture |
 | rodquad/ | raw-file reader, extractors that the benches call as post steps, the model, its characterisation and its records |

@@ -5,7 +5,8 @@ microwatt receiver, on SKY130. Two linearized biquads (Q 0.541 and 1.307) are bu
 fully differential folded-cascode OTAs with weak-inversion input pairs and
 differential-difference common-mode feedback. Each transconductor reads (Vin - Vout) on one
 input pair and (Vmid - Vout) on the other, so each pair sees only a small difference signal in
-the passband. One tuning current sets every transconductance, so the cutoff and the power scale
+the passband. Transconductor 1 of biquad 1, which sees out-of-band blockers whole, is a
+multi-tanh doublet with twice the linear range. One tuning current sets every transconductance, so the cutoff and the power scale
 together from below 10 kHz to above 1 MHz. The filter takes its common mode from its input:
 each CMFB compares its OTA's outputs with its own biquad's input, and the bias reads the input
 pins, so every node follows the driving stage's common mode.
@@ -52,46 +53,49 @@ otherwise, and a figure from `make datasheet` names its other corner. The source
 - **CI**: one run of `signoff run signoff/rodquad.toml` on a clean clone at the closing commit
   of 2026-12-23, biquad 2 from its extracted layout and the rest from the schematic with
   estimated wire loads.
-- **datasheet**: `make datasheet`, run once on 2026-12-23 on the same netlists, at tt and
-  ss_cold.
+- **datasheet**: the steps of `make datasheet`, run once on 2026-12-23 on the same netlists,
+  at tt and ss_cold.
 - **records**: `make records`, run once on 2026-12-23. Figures marked model come from the Python
-  model with the OTA characterised at each corner.
+  model with the OTAs characterised at each corner.
+- **mismatch**: `make blocker-mismatch`, run once on 2026-12-23, five fixed-seed samples at tt.
 - **crossings**: `make crossings`, run once on 2026-12-23 at nine crossings of process, supply,
   temperature and passives.
 
 | Parameter | Condition | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| Cutoff (-3 dB) | I_nom | 100.1 kHz | | 85 to 115 kHz | CI |
-| Cutoff at I_min | I_nom/20 | 5.21 kHz | 5.21 kHz, 6.84 kHz over the crossings | at most 10 kHz | CI, crossings |
-| Cutoff at I_max | 20 I_nom | 1715 kHz | 1690 kHz, 1310 kHz over the crossings | at least 1000 kHz | CI, crossings |
-| Highest gain | both tuning ends | 0.001 dB | 0.011 dB | at most 1 dB | CI |
-| Lowest gain to half the cutoff | both tuning ends | -0.42 dB | -0.46 dB | at least -1 dB | CI |
+| Cutoff (-3 dB) | I_nom | 99.95 kHz | | 85 to 115 kHz | CI |
+| Cutoff at I_min | I_nom/20 | 5.22 kHz | 5.22 kHz, 6.86 kHz over the crossings | at most 10 kHz | CI, crossings |
+| Cutoff at I_max | 20 I_nom | 1699 kHz | 1680 kHz, 1301 kHz over the crossings | at least 1000 kHz | CI, crossings |
+| Highest gain | both tuning ends | -0.001 dB | 0.009 dB | at most 1 dB | CI |
+| Lowest gain to half the cutoff | both tuning ends | -0.41 dB | -0.44 dB | at least -1 dB | CI |
 | Gain at twice the cutoff | both tuning ends | -23.6 dB | -23.4 dB | at most -20 dB | CI |
-| 500 kHz tone under a 10 kHz tone | 50 mVpp each, I_nom | 74.6 dB | 71.3 dB, 72.3 dB over 10 mismatch samples | at least 40 dB | CI |
-| HD3 | 100 mVpp at 10 kHz, 100 kHz cutoff | -84.7 dBc | -81.9 dBc | at most -40 dBc | CI |
-| HD3, model | 200 mVpp at 10 kHz, 100 kHz cutoff | -72.2 dBc | -69.4 dBc | at most -40 dBc (stretch) | CI, model |
-| Model HD3 against the transistors | 100 mVpp at 10 kHz | 0.47 dB | 1.38 dB | at most 3 dB | CI, model |
-| Input for -40 dBc HD3 | 10 kHz, 100 kHz cutoff | 0.89 Vpp | 0.75 Vpp (ss_cold) | | datasheet |
-| In-band IM3, model | two tones of 100 mVpp each at 10 and 12 kHz, 100 kHz cutoff | -71.4 dBc | -68.6 dBc | | records, model |
-| Output noise | 100 Hz to 1 MHz, I_nom, from .noise | 249 uVrms | 290 uVrms | at most 500 uVrms (stretch 300 at tt) | CI |
-| Output noise density | 1 kHz, I_nom | 805 nV/rtHz | 734 nV/rtHz (ss_cold) | | datasheet |
-| Output offset, sigma | 30 mismatch samples | 2.60 mV | | at most 8 mV | CI |
+| 500 kHz tone under a 10 kHz tone | 50 mVpp each, I_nom | 72.3 dB | 69.4 dB, 68.4 dB over 10 mismatch samples | at least 40 dB | CI |
+| HD3 | 100 mVpp at 10 kHz, 100 kHz cutoff | -103.5 dBc | -90.5 dBc (ff_hot) | at most -40 dBc | CI |
+| HD3, model | 200 mVpp at 10 kHz, 100 kHz cutoff | -87.9 dBc | -77.8 dBc (ff_hot) | at most -40 dBc (stretch) | CI, model |
+| Model HD3 against the transistors | 100 mVpp at 10 kHz | 3.54 dB | 6.06 dB (ss_cold) | at most 3 dB, not met, pending | CI, model |
+| Two-blocker IM3 | two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff, product at 2 f1 - f2 against one blocker at the input, worse of I_nom and I_max | -51.8 dBc | -47.8 dBc (ss_cold) | at most -40 dBc | CI |
+| Two-blocker IM3, mismatch | the same, five samples at tt | | -51.1 dBc | | mismatch |
+| Input for -40 dBc HD3 | 10 kHz, 100 kHz cutoff | 1.52 Vpp | 1.35 Vpp (ss_cold) | | datasheet |
+| In-band IM3, model | two tones of 100 mVpp each at 10 and 12 kHz, 100 kHz cutoff | -93.6 dBc | -87.5 dBc (ff_hot) | | records, model |
+| Output noise | 100 Hz to 1 MHz, I_nom, from .noise | 261 uVrms | 304 uVrms | at most 500 uVrms (stretch 300 at tt) | CI |
+| Output noise density | 1 kHz, I_nom | 901 nV/rtHz | 820 nV/rtHz (ss_cold) | | datasheet |
+| Output offset, sigma | 30 mismatch samples | 3.73 mV | | at most 8 mV | CI |
 | OTA input offset, sigma | 30 mismatch samples, transconductor 2 connection | 2.42 mV | | | CI |
-| Common-mode error at the outputs, against each biquad's input | 30 mismatch samples | | 13.6 mV | at most 20 mV | CI |
+| Common-mode error at the outputs, against each biquad's input | 30 mismatch samples | | 10.9 mV | at most 20 mV | CI |
 | Input common-mode range | cutoff within 3% of its value at 0.9 V, passband and stop held, I_nom and I_max | +-150 mV | +-150 mV | at least +-100 mV | CI |
-| Cutoff shift | input common mode 0.8 to 1.0 V, I_nom | -1.02% | +1.15% (ff_hot) | within 3% | CI |
-| Cutoff shift | input common mode 0.8 to 1.0 V, I_max | -0.68% | -0.74% (ff_hot) | within 3% | CI |
-| CMRR | 1 kHz, I_nom, 30 mismatch samples at tt | 67.1 dB median | 56.2 dB | at least 50 dB | CI |
-| CMRR | the same at an input common mode of 0.8 and 1.0 V, tt and ss_cold | 66.9 and 67.0 dB median | 55.0 dB (ss_cold, 0.8 V) | | records |
-| CM loop phase margin | I_min | 79.4 deg | 78.0 deg | at least 55 deg | CI |
-| CM loop phase margin | I_max | 66.2 deg | 65.1 deg, 63.5 deg over the crossings | at least 55 deg | CI, crossings |
-| CM error after a supply ramp | 10 us ramp, worst of I_min, I_nom, I_max, input held at 0.9 V or ramped to VDD/2 | 1.5 mV | 8.1 mV | at most 20 mV | CI |
-| Supply power | 100 kHz cutoff, 1.8 V, tuning current included | 5.31 uW | | at most 7 uW | CI |
-| Supply power | I_min to I_max, 1.8 V | 0.26 to 104 uW | | | datasheet |
-| PSRR | 1 kHz, I_nom | 95.5 dB | 96.7 dB (ss_cold), 85.2 dB over 30 mismatch samples at tt | | datasheet |
-| Group delay | 1 kHz, I_nom | 4.34 us | 4.31 us (ss_cold) | | datasheet |
-| Group delay variation | 1 kHz to the cutoff, I_nom | 2.00 us | 1.94 us (ss_cold) | | datasheet |
-| Settling of the cutoff | ITUNE step from I_nom/2 to I_nom, output tone within 1% | 34.0 us | 33.3 us (ss_cold) | | datasheet |
+| Cutoff shift | input common mode 0.8 to 1.0 V, I_nom | -1.04% | +1.19% (ff_hot) | within 3% | CI |
+| Cutoff shift | input common mode 0.8 to 1.0 V, I_max | +0.69% | -0.89% (ff_hot) | within 3% | CI |
+| CMRR | 1 kHz, I_nom, 30 mismatch samples at tt | 65.1 dB median | 56.2 dB | at least 50 dB | CI |
+| CMRR | the same at an input common mode of 0.8 and 1.0 V, tt and ss_cold | 64.9 and 64.9 dB median | 54.8 dB (ss_cold, 0.8 V) | | records |
+| CM loop phase margin | I_min | 79.5 deg | 78.1 deg | at least 55 deg | CI |
+| CM loop phase margin | I_max | 66.3 deg | 65.1 deg, 63.6 deg over the crossings | at least 55 deg | CI, crossings |
+| CM error after a supply ramp | 10 us ramp, worst of I_min, I_nom, I_max, input held at 0.9 V or ramped to VDD/2 | 1.6 mV | 8.1 mV | at most 20 mV | CI |
+| Supply power | 100 kHz cutoff, 1.8 V, tuning current included | 5.82 uW | | at most 7 uW | CI |
+| Supply power | I_min to I_max, 1.8 V | 0.29 to 115 uW | | | datasheet |
+| PSRR | 1 kHz, I_nom | 95.5 dB | 96.7 dB (ss_cold), 76.9 dB over 30 mismatch samples at tt | | datasheet |
+| Group delay | 1 kHz, I_nom | 4.35 us | 4.33 us (ss_cold) | | datasheet |
+| Group delay variation | 1 kHz to the cutoff, I_nom | 1.98 us | 1.91 us (ss_cold) | | datasheet |
+| Settling of the cutoff | ITUNE step from I_nom/2 to I_nom, output tone within 1% | 37.0 us | 36.3 us (ss_cold) | | datasheet |
 | Area of biquad 2 | drawn | 56,355 um^2 | | | CI |
 
 A common-mode input moves every node of the filter together, because each CMFB follows its
@@ -102,21 +106,22 @@ mode of 0.8, 0.9 and 1.0 V at tt and ss_cold:
 
 | Input common mode | Cutoff at I_nom, tt | Cutoff, ss_cold | HD3, tt | HD3, ss_cold | CMRR, worst of 30 samples, tt | ss_cold |
 |---|---|---|---|---|---|---|
-| 0.8 V | 99.1 kHz | 100.3 kHz | -85.0 dBc | -82.3 dBc | 56.1 dB | 55.0 dB |
-| 0.9 V | 100.1 kHz | 101.1 kHz | -84.7 dBc | -81.9 dBc | 56.2 dB | 55.1 dB |
-| 1.0 V | 100.9 kHz | 101.9 kHz | -83.5 dBc | -81.7 dBc | 56.1 dB | 55.2 dB |
+| 0.8 V | 98.9 kHz | 100.0 kHz | -115.2 dBc | no value (rise 12.80 dB) | 56.1 dB | 54.8 dB |
+| 0.9 V | 100.0 kHz | 100.8 kHz | -103.5 dBc | -105.6 dBc | 56.2 dB | 55.0 dB |
+| 1.0 V | 100.8 kHz | 101.6 kHz | -89.3 dBc | -102.3 dBc | 55.9 dB | 55.1 dB |
 
 The cutoff there is read at I_nom, and each HD3 at the tuning current that its own search finds
-for 100 kHz at that common mode (records).
+for 100 kHz at that common mode (records). At ss_cold and 0.8 V the hd3 bench withholds its
+reading, because it rises 12.80 dB at 200 mVpp, outside 12.0 +- 0.5 dB.
 
 ## Curves
 
 ![Response at the tuning ends](response.png)
 
 The response at I_min, I_nom and I_max, at tt and ss_cold (datasheet). A feedthrough floor
-limits the far stopband, at -73.7 dB at I_min, -65.2 dB at I_nom and -61.7 dB at I_max (tt,
-highest gain beyond 20 times the cutoff). That is 5 to 6 dB above the floor measured with every
-CMFB on a fixed reference (-80, -71 and -66 dB). The CMFB reference pairs now carry the
+limits the far stopband, at -74.9 dB at I_min, -66.3 dB at I_nom and -62.9 dB at I_max (tt,
+highest gain beyond 20 times the cutoff, read from the response bench's raw files). That is 3 to
+5 dB above the floor measured with every CMFB on a fixed reference (-80, -71 and -66 dB). The CMFB reference pairs now carry the
 biquad's input, and their gate-source capacitance is the likely path, which was not separated
 by a run. At I_nom the floor has a notch near 550 kHz, so the 500 kHz tone of the function row
 lies close to it, and that row reads 8 dB higher than with the fixed reference.
@@ -130,12 +135,10 @@ Cutoff and supply power against the tuning current at tt (datasheet).
 HD3 against the differential input at a tenth of the cutoff, for the linearized grouping of
 this design and for the conventional grouping of the same cells (records, model, every
 corner), with the transistors' HD3 at 10 kHz beside them (datasheet, tt and ss_cold). The
-model has no output swing limit. At tt the two agree within 0.5 dB at 0.8 Vpp (-46.4 dBc on
-the transistors, -46.9 dBc in the model). At ss_cold the transistors leave the model above
-about 0.8 Vpp (-35.0 against -43.6 dBc). With every node following the input, the output
-common mode there moves by only 7.5 mV (3.3 mV at tt), so the common-mode loop is no longer
-the evident limit, and the cause has not been found. The model's figures above 0.8 Vpp at
-ss_cold are therefore not to be used.
+model has no output swing limit. The transistors cross -40 dBc at 1.52 Vpp at tt and
+1.35 Vpp at ss_cold, where the outputs reach their swing limit, and clip hard above it
+(-33.2 dBc at 1.4 Vpp at ss_cold). The model's figures above 1.2 Vpp are therefore not to
+be used.
 
 ![HD3 against the tone frequency](hd3_tone.png)
 
@@ -154,43 +157,79 @@ Biquad 2 as drawn (56,355 um^2). The plots are generated by `python3 -m rodquad.
 
 ## Model
 
-The model (rodquad/model.py) integrates the state equations of the two biquads. Each
-transconductor is two tanh pairs, with their small-signal Gm from an AC run and their V_s
-from a DC sweep, a folding-node pole, an output conductance, an input offset and a white
-noise current. Each node has its total capacitance from AC runs of the whole filter with its
-1 pF load. Every parameter is characterised at I_min, I_nom and I_max at the corner, and
-interpolated in log current between them.
+The model (rodquad/model.py) integrates the state equations of the two biquads. Each rq_ota
+is two tanh pairs, with their small-signal Gm from an AC run and their V_s from a DC sweep, a
+folding-node pole, an output conductance, an input offset and a white noise current.
+Transconductor 1 of biquad 1 is rq_ota_wide, whose two doublets follow their own DC sweeps as
+sums of offset tanh pairs. Every transconductor's current is scaled by the modulation of its
+tail, 1 + k v_d^2 through a measured zero and pole, where v_d is the filter input, which the
+tail copies of rq_bias put on VBN as a 2f ripple. Each node has its total capacitance from AC
+runs of the whole filter with its 1 pF load. Every parameter is characterised at I_min, I_nom
+and I_max at the corner, and interpolated in log current between them.
 
 | Figure of the model | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| HD3, 100 mVpp at 10 kHz, 100 kHz cutoff | -84.3 dBc | -81.5 dBc | -87.2 dBc | CI |
-| HD3 of its own transistor run, same condition | -84.7 dBc | -81.9 dBc | -85.8 dBc | CI |
-| Cutoff at I_nom, small-signal readings | 97.1 kHz | 98.3 kHz | 94.9 kHz | CI at tt, the model_cutoff bench run alone with `signoff sim` at the other two |
-| Output noise, 100 Hz to 1 MHz, thermal only | 227 uVrms | 195 uVrms | 267 uVrms | records |
+| HD3, 100 mVpp at 10 kHz, 100 kHz cutoff | -100.0 dBc | -99.5 dBc | -89.8 dBc | CI |
+| HD3 of its own transistor run, same condition | -103.5 dBc | -105.6 dBc | -90.5 dBc | CI |
+| Two-blocker IM3 at I_nom, 100 mVpp a blocker | -54.5 dBc | -48.0 dBc | -66.8 dBc | CI |
+| Cutoff at I_nom, small-signal readings | 96.7 kHz | | | CI |
+| Output noise, 100 Hz to 1 MHz, thermal only | 239 uVrms | 204 uVrms | 280 uVrms | records |
 | Output offset sigma, from the OTA sigma | 3.42 mV | | | records |
 
-The model's cutoff is 2 to 5% under the transistors' at I_nom, because it takes one folding
-pole from the schematic OTA and the extracted OTAs of biquad 2 carry more folding-node
-capacitance (failure log, Model). Its HD3 search runs at its own tuning current for 100 kHz.
-Its noise is thermal only, so it reads under the transistors' .noise (249, 215 and 290 uVrms),
-which holds flicker and the source resistors too. Its offset comes from the 2.42 mV sigma of
-one OTA, and transconductor 1 of each biquad reaches the output.
+The model misses the model_agreement row (3 dB) at tt and ss_cold, which stands in
+`signoff/pending`. Once the doublet cancels most of its cubic, the in-band HD3 sits near
+-104 dBc, where a second 2f ripple on VBN, from the OTAs and CMFBs themselves, is as large as
+the terms that the model carries (failure log, Model). The model's in-band HD3 under
+-95 dBc is therefore good to about 6 dB, and its two-blocker IM3 at 100 and 200 mVpp to
+about 1 dB. Its noise is thermal only, so it reads under the transistors' .noise (262, 226
+and 304 uVrms), which holds flicker and the source resistors too. Its offset comes from the
+2.42 mV sigma of one rq_ota for all four transconductors.
 
 The transistor points of `make records` stand beside the model at the transistors' own tuning
 current and tone:
 
-| Point | Transistors | Model | Rise of the transistors' HD3 at twice the amplitude |
+| Point | Transistors | Model | Note |
 |---|---|---|---|
-| tt, 10 kHz, 100 mVpp, 100 kHz cutoff | -84.72 dBc | -83.48 dBc | 12.12 dB |
-| tt, 50 kHz, 100 mVpp, 100 kHz cutoff | -54.29 dBc | -52.81 dBc | 12.04 dB |
-| ss_cold, 10 kHz, 100 mVpp, 100 kHz cutoff | -81.91 dBc | -80.81 dBc | 12.14 dB |
-| ss_cold, 50 kHz, 100 mVpp, 100 kHz cutoff | -51.58 dBc | -50.26 dBc | 12.51 dB |
-| tt, I_max, 167 kHz (a tenth of the model's cutoff), 100 mVpp | -88.35 dBc | -86.20 dBc | 12.06 dB |
+| tt, 10 kHz, 100 mVpp | -103.5 dBc | -99.6 dBc | rise 12.22 dB |
+| tt, 10 kHz, 200 mVpp | -91.3 dBc | -87.5 dBc | |
+| tt, 50 kHz (fc/2), 100 mVpp | -55.3 dBc | -54.8 dBc | rise 12.41 dB |
+| tt, 50 kHz, 200 mVpp | -42.9 dBc | -42.7 dBc | |
+| tt, 10 kHz, 0.8 Vpp | -62.6 dBc | -62.0 dBc | |
+| ss_cold, 10 kHz, 100 mVpp | -105.7 dBc | -98.8 dBc | rise 12.28 dB |
+| ss_cold, 10 kHz, 200 mVpp | -93.4 dBc | -86.6 dBc | |
+| ss_cold, 50 kHz, 100 mVpp | -52.6 dBc | -52.2 dBc | rise 12.70 dB, not a third-order reading |
+| ss_cold, 50 kHz, 200 mVpp | -39.9 dBc | -40.0 dBc | |
+| ss_cold, 10 kHz, 0.8 Vpp | -64.3 dBc | -59.6 dBc | |
+| tt, I_max, 165 kHz, 100 mVpp | -91.6 dBc | -93.9 dBc | rise 12.15 dB |
 
-The ss_cold point at 50 kHz rises 12.51 dB, just outside the 12.0 +- 0.5 dB that marks a clean
-third-order reading, so it is kept and listed here but not taken as a third-order figure. The
-I_max point differs by 2.2 dB, the largest of the five, which fits the extra folding-node delay
-of biquad 2 that the model leaves out. At I_nom the model's HD3 crosses -40 dBc between 0.8 and
-1.2 Vpp at tt and ss_cold and between 1.2 and 1.6 Vpp at ff_hot (steps of the sweep). With the
-conventional grouping of the same cells it is over -40 dBc already at 0.1 Vpp (0.05 Vpp at
-ss_cold).
+The 100 kHz cutoff points are at I_nom, the transistors' tuning current for it. At 0.8 Vpp
+the doublet holds the transistors at -62.6 and -64.3 dBc (the records of the netlist with a
+plain pair in that place read -46.4 and -35.0 dBc), and the model is within 0.6 dB at tt and 4.7 dB pessimistic at
+ss_cold.
+
+## Blockers
+
+Two blockers of equal amplitude at 3.0 and 5.9 times the cutoff put their product
+2 f1 - f2 at 0.1 fc, in the channel. The blocker bench measures the cutoff in the deck at I_nom
+and I_max, reads the product at the output against one blocker at the input, and requires a
+floor 20 dB under the reading and a rise of 11 dB or more at twice the level (CI):
+
+| Corner | I_nom, 100 mVpp | I_max, 100 mVpp | Rise at 200 mVpp, I_nom and I_max |
+|---|---|---|---|
+| tt | -54.5 dBc | -51.8 dBc | 23.7 and 16.4 dB |
+| ss_cold | -47.8 dBc | -48.1 dBc | 21.1 and 16.2 dB |
+| ff_hot | -66.0 dBc | -56.5 dBc | 27.9 and 16.9 dB |
+
+Against the blocker level, with the model beside each (records):
+
+| Level a blocker | tt, I_nom | tt, I_max | ss_cold, I_nom | ss_cold, I_max |
+|---|---|---|---|---|
+| 25 mVpp | -90.3 (model -84.3) dBc | -78.3 (-78.7) dBc | -111.0 (-83.8) dBc | -74.5 (-75.5) dBc |
+| 50 mVpp | -94.1 (-81.7) dBc | -65.7 (-65.8) dBc | -72.4 (-87.9) dBc | -62.0 (-62.6) dBc |
+| 100 mVpp | -54.5 (-54.5) dBc | -51.8 (-51.2) dBc | -47.8 (-48.1) dBc | -48.1 (-47.9) dBc |
+| 200 mVpp | -30.8 (-31.5) dBc | -35.4 (-34.7) dBc | -26.7 (-27.5) dBc | -31.8 (-31.7) dBc |
+
+At I_nom and 25 to 50 mVpp the doublet's third- and fifth-order terms nearly cancel, so the
+product there does not grow as a product does and the model, which places the null slightly
+elsewhere, is off by 6 to 27 dB. Five fixed-seed mismatch samples at tt read -51.1 to
+-54.3 dBc, every one at I_max (mismatch). The aim of -50 dBc is missed at ss_cold by 2.2 dB.

@@ -90,8 +90,50 @@ the schematic unless stated otherwise.
   f0 96.5 kHz at tt. Its C2 went from W 23.85 to W 22.4, which gives Q 0.542 and f0
   100.2 kHz with the wider CMFB loads drawn in biquad 2.
 
+## Blockers
+
+- **Doublet halves in other model bins.** The first rq_ota_wide drew each wide half as one
+  W 16 device against one W 4 device. The kit's nfet_01v8 is binned in W (3 to 5 um, and
+  7 um up), so the two halves had different thresholds. The DC sweep fitted an effective
+  ratio near 4.8, the Gm was 0.895 of rq_ota's, and biquad 1 read f0 94.5 kHz and Q 0.515
+  (cutoff bench, tt). Every input device is now one W 4 L 2 unit, the wide half four of
+  them, which gives a ratio of 4.0 in the fit, a Gm of 0.995 of rq_ota's, f0 100.2 kHz and
+  Q 0.541.
+- **Output branch too small for the doublet.** With rq_ota's output branch of I_t/2 a side,
+  the DC sweep of one doublet clipped at 68 nA of half-circuit current, where the doublet
+  alone reaches 112 nA. The folding node of the side that takes the current starved, and the
+  input devices on it fell into triode. Two blockers of 100 mVpp ask for about 0.66 I_t a
+  side at their peaks. The folding sources are now five units a side (2.5 I_t) and the sinks
+  two units, so the branch carries 0.94 I_t.
+- **Middle node of biquad 1 off its common mode.** Two sink units at rq_ota's L 4.5 sank
+  1.0 I_t against the 0.94 I_t that the branch carries, so the CMFB held the middle node
+  low. The startup bench read 8.1 mV at tt (1.5 mV before) at I_max, and at L 4.8 the
+  operating point still put the node 4.3 mV under the input common mode. At L 5.1 the error
+  is 1.6, 0.2 and 0.4 mV at I_min, I_nom and I_max, and startup reads 1.6, 2.6 and 8.1 mV at
+  tt, ss_cold and ff_hot.
+- **The -50 dBc aim at ss_cold.** The doublet reads -47.8 dBc at ss_cold against the aim of
+  -50 dBc (the row is -40 dBc and met). At -20 C each pair sees about 0.42 of 2 n U_T per
+  blocker, where an ideal doublet of ratio 4 gives -48.7 dBc, so the product is the doublet's
+  own fifth-order term. Attempts, each run on a copy of the tree with the blocker bench at
+  the three corners, none of them kept:
+  1. Ratio 4.2 by an L of 2.1 on the narrow halves: -52.8, -48.4 and -58.5 dBc at tt,
+     ss_cold and ff_hot.
+  2. A triplet (outer pairs of ratio 10, a centre pair at 0.75 of their tail, six source
+     units a side): -61.9 dBc at ss_cold, but at tt and I_max and at ff_hot and I_nom the
+     product sat near a null and rose only 5.3 and 6.5 dB at 200 mVpp, so the bench withheld
+     both readings. The triplet also drew 6.30 uW at tt against 5.82 uW.
+  3. Ratio 4.6 by an L of 2.3: -55.3 and -49.9 dBc at tt and ss_cold, and at ff_hot and
+     I_nom the rise fell to 10.1 dB and the bench withheld the reading.
+  Making transconductor 2 of biquad 1 a doublet too left ss_cold at -47.9 dBc, which shows
+  that transconductor 1 sets the product.
+
 ## Benches
 
+- ngspice evaluates .csparam lines again on every reset, from the parameters as altered. The
+  first blocker deck took its two levels from a .csparam after the doubled run had altered
+  amp, so it ran I_max at 200 and 400 mVpp and read a false -35.4 dBc. The deck now keeps
+  both levels as strings before the first run, and the post step fails unless the input
+  blocker of the second run is twice that of the first.
 - The first mismatch deck of the OTA cells left the OTAs without differential feedback, so
   the outputs railed differentially and read as a 360 mV common-mode error. That deck now
   uses the transconductor 2 connection.
@@ -161,3 +203,30 @@ the schematic unless stated otherwise.
   96.1 kHz at tt, ss_cold and ff_hot against 100.0 kHz for the transistors at tt. Its HD3
   search is its own, so it runs at its own tuning current for 100 kHz (147.6 nA at tt
   against 145.0 nA for the transistors).
+- **model_agreement missed once the doublet cancels its cubic.** With rq_ota_wide the in-band
+  HD3 of the transistors fell from -84.7 to -103.5, -105.6 and -90.5 dBc at tt, ss_cold and
+  ff_hot, where terms that the model leaves out are as large as the tanh terms. The row is
+  in `signoff/pending` with its best figure. Attempts, each with the model bench at the three
+  corners:
+  1. The wide transconductor fitted as a sum of offset tanh pairs over +-0.21 V of its DC
+     sweep. The fit put the doublet's small cubic at rest 3 to 6 times too high, and the
+     model missed by 5 to 18 dB.
+  2. The same fit over +-0.1 V, the doublet's peak under two 200 mVpp blockers: 0.30, 5.02
+     and 15.44 dB. The two-blocker IM3 of the model then agrees within 0.7 dB at tt and
+     ss_cold. A probe in place showed that at ff_hot the tail copies of rq_bias, which read
+     the input pins, sit in triode (Vds 30 mV against a Vdsat of 52 mV at I_nom) and put a
+     2f ripple on VBN that modulates every tail.
+  3. That path carried in the model: every transconductor's current scales as
+     1 + k v_d^2, where v_d is the filter input, with k read from a DC sweep of the bias
+     references and a zero and a pole read from the VBN ripple under the filter's real load
+     (4.5 kHz and 104 kHz at tt and I_nom). This gives 3.54, 6.06 and 0.70 dB. The ff_hot
+     reading is mended, and the model's two-blocker IM3 at I_nom agrees within 0.9 dB at every
+     corner. What is left at tt and ss_cold is a second 2f ripple on VBN, from the OTAs and
+     CMFBs themselves with the references held (0.57, 0.93 and 0.39 uV at tt, ss_cold and
+     ff_hot), which depends on each OTA's own signals and is not carried. This model is kept.
+
+  Two circuit trials narrowed the VBN ripple at its source instead, and neither was kept.
+  Copies of W 4 (against W 16) stay in saturation and gave -106.3, -104.6 and -100.0 dBc
+  with the model of attempt 2 off by 3.08, 4.07 and 5.93 dB, but their lower drains left the
+  cm_range row at 75 mV at ss_cold and I_max and startup at 17.8 mV. Copies of W 8 kept
+  cm_range at 150 mV and left the model off by 2.41, 4.76 and 11.75 dB.
