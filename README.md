@@ -106,8 +106,8 @@ cutoff bench also prints the natural frequency and Q of each biquad. At tt they 
 100.2 kHz and 0.541 for biquad 1 and 99.5 kHz and 1.309 for biquad 2, against a Q of 0.541
 and 1.307 for the Butterworth response.
 
-`.ci/run` on a clean clone took 840 s on 8 cores for that run (344 extractor tests, both
-configurations, their faults), with `make records` sharing the cores. signoff/rq_bq2.toml ends
+`.ci/run` on a clean clone took 687 s on 8 cores for that run (344 extractor tests, both
+configurations, their faults). signoff/rq_bq2.toml ends
 SIGNOFF PASS. signoff/rodquad.toml ends SIGNOFF OPEN, because model_agreement is missed and
 stands in `signoff/pending`, the one row there.
 
