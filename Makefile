@@ -13,7 +13,7 @@ CM_OFFSETS := -0.1,0.0,0.1
 CM_POINTS := tt cm_offset=-0.1,tt cm_offset=0.0,tt cm_offset=0.1,ss_cold cm_offset=-0.1,ss_cold cm_offset=0.0,ss_cold cm_offset=0.1
 CROSSINGS := ss_cold_typ,ff_hot_lowv,ff_hot_lowv_high,ss_cold_low,ff_hot_high,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 
-.PHONY: sim test pytest signoff margins step crossings datasheet blocker-mismatch layout layout-png clean
+.PHONY: sim test pytest signoff margins step crossings datasheet blocker-mismatch model-speed layout layout-png clean
 
 # MAIN JOB: the whole filter at one corner
 sim:
@@ -112,6 +112,13 @@ records: layout
 	$(PYTHON) -m rodquad.results --complete \
 	  --corners "$(CM_POINTS)" \
 	  build/records/cm/spec/values.csv | tee $(RESULTS)/records_cm.md
+
+# MODEL SPEED: the model and the transistors' hd3 deck on the same record at tt
+model-speed: layout
+	@mkdir -p $(RESULTS)
+	signoff sim benches/datasheet.toml speed --corner tt --out build/speed > $(RESULTS)/speed.log
+	@grep -h "= " build/speed/spec/speed/tt/command.log | tee $(RESULTS)/speed.txt
+	@grep -q "^ratio = " $(RESULTS)/speed.txt
 
 # BLOCKER MISMATCH: five samples of the two-blocker bench at tt
 # No row asks for these samples, so signoff leaves them out of values.csv and the table reads

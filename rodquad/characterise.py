@@ -478,26 +478,32 @@ $runs.endc
 
 VBN_DECK = Template("""\
 .param amp=0
+.param drive=0
 .param tone=1k
 
 * BIAS UNDER ITS LOAD IN THE FILTER
 * rq_filter ties the bias references to its input pins, so its parts are wired here to
-* drive the references alone while both biquads rest at the common mode.
+* drive the references and the biquads' input apart.
 Rtune itune 0 1g
 Ctune itune 0 1p
 Vcm cm 0 0.9
 Xbias itune refp refn vbn vbnc vbp vbpc vdd 0 rq_bias
-Xbq1 cm cm out1p out1n vbn vbnc vbp vbpc vdd 0 rq_bq1
+Xbq1 inp inn out1p out1n vbn vbnc vbp vbpc vdd 0 rq_bq1
 Xbq2 out1p out1n outp outn vbn vbnc vbp vbpc vdd 0 rq_bq2
 Cwire_vbn vbn 0 30f
 Cwire_vbnc vbnc 0 30f
 Cwire_vbp vbp 0 30f
 Cwire_vbpc vbpc 0 30f
+XCLp outp 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCLn outn 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
-* REFERENCES, +-v/2 about the common mode
+* REFERENCES AND BIQUAD INPUT, +-v/2 about the common mode
 Vd d 0 dc 0 sin(0 {amp} {tone})
 Erefp refp cm d 0 0.5
 Erefn refn cm d 0 -0.5
+Vs s 0 dc 0 sin(0 {drive} {tone})
+Einp inp cm s 0 0.5
+Einn inn cm s 0 -0.5
 
 * The ripple on VBN is 0.2 to 12 uV, so the tolerances are those of the hd3 bench. Any
 * tighter and no operating point is found at I_min.
@@ -522,6 +528,7 @@ $runs.endc
 
 VBN_RUN = Template("""\
 alterparam amp=$amplitude
+alterparam drive=$drive
 alterparam tone=$tone
 reset
 tran $step $stop 0 $step
@@ -706,19 +713,22 @@ def characterise_nodes(folder, header, netlist, project_root, itune, stem, pole_
 
 
 def characterise_vbn(folder, header, netlist, project_root, itune, stem, cutoff_hz):
-    """Zero and pole of VBN's ripple against the square of the differential voltage on
-    rq_bias's references, with both biquads on VBN as its load.
+    """VBN's ripple under both biquads as its load, in two parts.
 
-    The references carry the hd3 row's amplitude at two tones, which are shares of
-    cutoff_hz. The ripple at twice each tone is read against the static bend of VBN, from
-    a DC sweep of the references, which gives H(0) = 1.
+    Through rq_bias's references: zero and pole of the ripple against the square of the
+    differential voltage on the references, read against the static bend of VBN (from a DC
+    sweep of the references, which gives H(0) = 1). From the OTAs' own tails: the ripple's
+    phasor at twice each tone with the biquads' input driven and the references held. The
+    input and references carry the hd3 row's amplitude at two tones, which are shares of
+    cutoff_hz.
     """
     root = Path(project_root).resolve()
     tones = [float(f"{share * cutoff_hz:.4g}") for share in VBN_TONES]
-    runs = "".join(VBN_RUN.substitute(amplitude=VBN_AMPLITUDE_V, tone=repr(tone), stem=stem,
+    cases = [(VBN_AMPLITUDE_V, 0.0, tone) for tone in tones] + [(0.0, VBN_AMPLITUDE_V, tone) for tone in tones]
+    runs = "".join(VBN_RUN.substitute(amplitude=amplitude, drive=drive, tone=repr(tone), stem=stem,
                                       index=index, step=f"{1 / (400 * tone):.6g}",
                                       stop=f"{(VBN_PERIODS + 2) / tone:.6g}")
-                   for index, tone in enumerate(tones))
+                   for index, (amplitude, drive, tone) in enumerate(cases))
     includes = [root / "spice" / "rq_bq1.spice", root / "spice" / "rq_bq2.spice"]
     text = (_preamble(header, netlist, includes, itune, "rodquad VBN ripple")
             + "\n" + VBN_DECK.substitute(sweep=TAIL_SWEEP_V,
@@ -732,14 +742,18 @@ def characterise_vbn(folder, header, netlist, project_root, itune, stem, cutoff_
         vbn = np.concatenate([halves[0][1][::-1], halves[1][1][1:]])
         rest, bend, _ = fit_tail_modulation(v, vbn)
         static = -rest * bend * VBN_AMPLITUDE_V ** 2 / 2
-        ratios = []
-        for index, tone in enumerate(tones):
+        ripples = []
+        for index, tone in enumerate(tones + tones):
             time, ripple = read_vectors(Path(folder) / f"{stem}_{index}.raw", ["time", "vbn"])
-            ratios.append(phasor(np.real(time), np.real(ripple), 2 * tone, 2 * VBN_PERIODS) / static)
-        zero, pole, misfit = zero_pole([2 * tone for tone in tones], ratios)
+            ripples.append(phasor(np.real(time), np.real(ripple), 2 * tone, 2 * VBN_PERIODS))
+        zero, pole, misfit = zero_pole([2 * tone for tone in tones],
+                                       [ripple / static for ripple in ripples[:2]])
     except MeasurementError as error:
         raise MeasurementError(f"{stem}: {error}") from None
-    return {"zero_s": zero, "pole_s": pole, "misfit": misfit, "tones_hz": tones}
+    own = ripples[2:]
+    return {"zero_s": zero, "pole_s": pole, "misfit": misfit, "tones_hz": tones,
+            "bend_v_v2": rest * bend, "amplitude_v": VBN_AMPLITUDE_V,
+            "own_v": [[value.real, value.imag] for value in own]}
 
 
 def characterise(folder, header, netlist, project_root, large_signal=True, ends=None):

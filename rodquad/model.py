@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 
 import numpy as np
 from scipy.integrate import solve_ivp, trapezoid
@@ -10,6 +11,8 @@ CURRENTS = ("min", "nom", "max")
 GROUPINGS = ("linearized", "conventional")
 BLOCKER_BINS = (30, 59)     # blockers at 3.0 and 5.9 fc, on bins of fc/10
 BLOCKER_FLOOR_DB = 20.0     # floor under the blocker IM3 reading
+CMFB_TAIL_SHARE = 0.25      # a CMFB pair's tail (one unit) against an OTA pair's (four)
+OWN_TOLERANCE = 0.25        # misfit of the own ripple at either characterised tone
 
 
 # TRANSCONDUCTORS
@@ -36,10 +39,17 @@ class Transconductor:
     tail_v2: float = 0.0    # 1/V^2
     tail_zero_s: float = 0.0
     tail_pole_s: float = 0.0
+    vbn_gain_v: float = 0.0  # 1/V, current scale per volt of ripple on VBN
 
     @property
     def shares(self):
         return self.share_a, 1.0 - self.share_a
+
+    def tails(self):
+        """Half the tail current of the pairs of inputs A and B, in A."""
+        if self.scale_v is None:
+            return 0.0, 0.0
+        return tuple(share * self.gm_s * scale for share, scale in zip(self.shares, self.scale_v))
 
     def current(self, pair_a_v, pair_b_v):
         """i = sum_k s_k gm V_k tanh((v_k + offset) / V_k) over pairs A and B."""
@@ -88,6 +98,16 @@ class WideTransconductor(Transconductor):
         ratio = doublet_slope(terms, gate + self.offset_v) / doublet_slope(terms)
         return self.shares[index] * self.gm_s * ratio
 
+    def tails(self):
+        return tuple(share * self.gm_s * sum(term[0] for term in terms) / doublet_slope(terms)
+                     for share, terms in zip(self.shares, self.doublets))
+
+
+def log_cosh(x):
+    """ln cosh(x), without overflow at large x."""
+    x = np.abs(x)
+    return x + np.log1p(np.exp(-2.0 * x)) - np.log(2.0)
+
 
 def doublet_slope(terms, gate=0.0):
     """f'(v) = sum_j (I_j / V_j) / cosh^2((v - d_j) / V_j) of a doublet's terms."""
@@ -130,13 +150,18 @@ class Filter:
 
     States are the half-circuit voltages u of mid1, out1, mid2 and out2, then the
     delayed output currents p of the transconductor that charges each node, then the lagged
-    square w of the differential source v_d = 2 u_s at the tail of each:
+    square w of the differential source v_d = 2 u_s at the tail of each, then the lagged
+    ripple x of the OTAs' own tails:
 
         C_k du_k/dt = p_k - g_o,k u_k
-        tau_k dp_k/dt = s_k(v_d, w_k) i_k(gates) - p_k
+        tau_k dp_k/dt = (s_k(v_d, w_k) + a_k e) i_k(gates) - p_k
         tau_p,k dw_k/dt = v_d^2 - w_k
+        tau_v dx/dt = R - x,  e = (R - x) / tau_v
 
-    where s_k is the tail scale of transconductor k. Without a tail pole w_k stays at rest.
+    where s_k is the tail scale of transconductor k through rq_bias's references, e the
+    ripple on VBN from the tails of every OTA and CMFB pair, and a_k the current scale per
+    volt of it (see own_ripple). Without a tail pole w_k stays at rest, and without own_pole_s
+    e is zero.
 
     Transconductor 1 of a biquad reads (input - output) into its middle node, and
     transconductor 2 reads (middle - output) into its output node. Transconductor 1 of
@@ -148,6 +173,8 @@ class Filter:
     ota: Transconductor
     nodes_f: dict
     grouping: str = "linearized"
+    own_gain: tuple = (0.0, 0.0)   # K_cm and K_v of own_ripple
+    own_pole_s: float = 0.0        # tau_v, VBN's pole
 
     def __post_init__(self):
         if set(self.nodes_f) != set(NODES) or not all(value > 0 for value in self.nodes_f.values()):
@@ -180,13 +207,108 @@ class Filter:
         pole = self._each("tail_pole_s")
         return np.divide(1.0, pole, out=np.zeros(4), where=pole > 0)
 
+    # OWN TAIL RIPPLE
+    REFERENCES = (0, 0, 2, 2)   # node (0 the source) that each node's CMFB reads as reference
+
+    def _tail_rows(self):
+        """Every tail on VBN as (weight, common-mode row, gate-difference row, stage, input).
+
+        Rows weigh the half-circuit voltages [source, mid1, out1, mid2, out2]. A CMFB pair
+        takes the square of rq_ota's input A.
+        """
+        eye = np.eye(5)
+        rows = []
+        for stage, (node, (plus, minus)) in zip(self.transconductors, enumerate(self.WIRING)):
+            plus, minus = eye[0 if plus is None else plus + 1], eye[minus + 1]
+            tails = stage.tails()
+            if self.grouping == "linearized":
+                rows += [(tails[0], (plus + minus) / 2, plus - minus, stage, 0),
+                         (tails[1], -(plus + minus) / 2, plus - minus, stage, 1)]
+            else:
+                rows += [(tails[0], 0 * plus, 2 * plus, stage, 0),
+                         (tails[1], 0 * plus, -2 * minus, stage, 1)]
+            weight = CMFB_TAIL_SHARE * np.mean(self.ota.tails())
+            output, reference = eye[node + 1], eye[self.REFERENCES[node]]
+            rows += [(weight, sign * (output + reference) / 2, sign * (output - reference), self.ota, 0)
+                     for sign in (1.0, -1.0)]
+        return rows
+
+    @functools.cached_property
+    def _tail_terms(self):
+        """_tail_rows as arrays: the weights and common-mode rows of the tails, then for every
+        tanh term of every tail's square its weight, gate-difference row, offset and scale."""
+        rows = self._tail_rows()
+        terms = []
+        for weight, _, difference, stage, index in rows:
+            if isinstance(stage, WideTransconductor):
+                doublet = stage.doublets[index]
+                total = sum(term[0] for term in doublet)
+                terms += [(weight * amplitude / total, difference, offset, scale)
+                          for amplitude, offset, scale in doublet]
+            elif stage.scale_v is not None:
+                terms.append((weight, difference, 0.0, stage.scale_v[index]))
+        weights = np.array([row[0] for row in rows])
+        common = np.array([row[1] for row in rows])
+        if not terms:
+            return weights, common, np.zeros(0), np.zeros((0, 5)), np.zeros(0), np.ones(0)
+        term_weights, differences, offsets, scales = (np.array(column) for column in zip(*terms))
+        return weights, common, term_weights, differences, offsets, scales
+
+    def _squares(self, points):
+        """Each term's weighted share of q at points (5, ...), and its dq/dv."""
+        _, _, term_weights, differences, offsets, scales = self._tail_terms
+        shape = (-1,) + (1,) * (np.ndim(points) - 1)
+        offsets, scales = offsets.reshape(shape), scales.reshape(shape)
+        inside = (np.tensordot(differences, points, axes=1) - offsets) / scales
+        return (2.0 * scales ** 2 * (log_cosh(inside) - log_cosh(offsets / scales)),
+                2.0 * scales * np.tanh(inside))
+
+    def _ripple_parts(self, points):
+        """sum_t w_t cm_t^2 and sum_t w_t q_t(v_t) for points (5, ...) of half-circuit voltages."""
+        weights, common, term_weights, _, _, _ = self._tail_terms
+        levels = np.tensordot(common, points, axes=1)
+        squares, _ = self._squares(points)
+        return (np.tensordot(weights, levels ** 2, axes=1),
+                np.tensordot(term_weights, squares, axes=1))
+
+    def own_ripple(self, source, voltages):
+        """R = K_cm sum_t w_t cm_t^2 + K_v sum_t w_t q_t(v_t) over the tails t, and dR/du.
+
+        Each pair's tail follows the common mode cm of its gates through the body effect, which
+        bends, and rises by n U_T ln cosh of their difference v, whose square q = 2 V^2 ln cosh
+        (v / V) is v^2 at small v. Both couple into VBN through the tails' gate-drain
+        capacitance, so VBN carries s tau_v R / (1 + s tau_v) in volts. w is half the tail
+        current.
+        """
+        weights, common, term_weights, differences, _, _ = self._tail_terms
+        points = np.concatenate([[source], voltages])
+        gain_cm, gain_v = self.own_gain
+        levels = common @ points
+        squares, rises = self._squares(points)
+        value = gain_cm * weights @ levels ** 2 + gain_v * term_weights @ squares
+        slope = ((2.0 * gain_cm * weights * levels) @ common
+                 + (gain_v * term_weights * rises) @ differences)
+        return value, slope[1:]
+
+    def _vbn(self, source, voltages, ripple):
+        """e, the own ripple on VBN in volts, and de/du."""
+        if self.own_pole_s <= 0:
+            return 0.0, np.zeros(4)
+        value, slope = self.own_ripple(source, voltages)
+        return (value - ripple) / self.own_pole_s, slope / self.own_pole_s
+
+    def _scale(self, source, lagged, vbn):
+        return self._tails(source, lagged) + self._each("vbn_gain_v") * vbn
+
     def derivative(self, source, state):
-        voltages, currents, lagged = state[:4], state[4:8], state[8:]
+        voltages, currents, lagged, ripple = state[:4], state[4:8], state[8:12], state[12]
         capacitance = np.array([self.nodes_f[node] for node in NODES])
-        drive = self._drive(source, voltages) * self._tails(source, lagged)
+        vbn, _ = self._vbn(source, voltages, ripple)
+        drive = self._drive(source, voltages) * self._scale(source, lagged, vbn)
         return np.concatenate([(currents - self._each("conductance_s") * voltages) / capacitance,
                                (drive - currents) / self._each("tau_s"),
-                               ((2.0 * source) ** 2 - lagged) * self._lag_rates()])
+                               ((2.0 * source) ** 2 - lagged) * self._lag_rates(),
+                               [vbn]])
 
     # SMALL SIGNAL
     WIRING = ((None, 1), (0, 1), (1, 3), (2, 3))   # nodes that each transconductor reads
@@ -286,9 +408,9 @@ class Filter:
                 wave = wave + np.sin(2 * np.pi * second_tone_hz * t)
             return 0.5 * amplitude_v * wave
 
-        scale = np.concatenate([np.full(4, 1e-15), 1e-15 * self._each("gm_s"), np.full(4, 1e-15)])
+        scale = np.concatenate([np.full(4, 1e-15), 1e-15 * self._each("gm_s"), np.full(5, 1e-15)])
         solution = solve_ivp(lambda t, state: self.derivative(source(t), state),
-                             (0.0, time[-1]), np.zeros(12), method="Radau", t_eval=time,
+                             (0.0, time[-1]), np.zeros(13), method="Radau", t_eval=time,
                              rtol=rtol, atol=scale, max_step=step,
                              jac=lambda t, state: self._jacobian(source(t), state))
         if not solution.success:
@@ -296,15 +418,24 @@ class Filter:
         return solution.t, 2.0 * solution.y[NODES.index("out2")]
 
     def _jacobian(self, source, state):
-        voltages, lagged = state[:4], state[8:]
+        voltages, lagged, ripple = state[:4], state[8:12], state[12]
         slope_a, slope_b = self._slopes(source, voltages)
         if self.grouping == "linearized":
             plus = minus = [a + b for a, b in zip(slope_a, slope_b)]
         else:
             plus, minus = [2.0 * a for a in slope_a], [2.0 * b for b in slope_b]
-        tails = self._tails(source, lagged)
-        jacobian = np.zeros((12, 12))
+        vbn, slope = self._vbn(source, voltages, ripple)
+        tails = self._scale(source, lagged, vbn)
+        jacobian = np.zeros((13, 13))
         jacobian[:8, :8] = self._matrix(tails * np.array(plus), tails * np.array(minus))[0]
+
+        # own ripple, through VBN into every transconductor
+        if self.own_pole_s > 0:
+            gains = self._drive(source, voltages) * self._each("vbn_gain_v") / self._each("tau_s")
+            jacobian[4:8, :4] += np.outer(gains, slope)
+            jacobian[4:8, 12] = -gains / self.own_pole_s
+            jacobian[12, :4] = slope
+            jacobian[12, 12] = -1.0 / self.own_pole_s
 
         # lagged square, through the tail scale of each transconductor
         rates = self._lag_rates()
@@ -323,10 +454,58 @@ class Filter:
             slopes_b.append(stage.slope(1, gate_b))
         return slopes_a, slopes_b
 
-    def hd3(self, amplitude_v, tone_hz, periods=8, settle=2, steps_per_period=2000):
-        """HD3 in dBc read as the transistors' is, floor checked."""
-        time, wave = self.waveform(amplitude_v, tone_hz, periods + settle, steps_per_period)
-        return spectrum.accept_floor(spectrum.harmonic_distortion(time, wave, tone_hz, periods))
+    def periodic(self, amplitude_v, tone_hz, points=64, iterations=60, tolerance=1e-12):
+        """Differential output over one period of a sine in steady state, at points times
+        from the sine's rise, by harmonic balance.
+
+        The states at the points solve D x = f(x, source), D the spectral derivative of a
+        period. Each iteration solves the residual's harmonics against the Jacobian averaged
+        over the period along the last iterate, which the small swing of the pairs keeps close
+        to the Jacobian at every point. A state that nothing drives (a lag without its pole) stays at rest. Each
+        update must shrink to tolerance of its state's span.
+        """
+        if points < 16 or points % 2:
+            raise MeasurementError("harmonic balance needs an even count of 16 points or more")
+        sources = 0.5 * amplitude_v * np.sin(2 * np.pi * np.arange(points) / points)
+        harmonics = np.fft.fftfreq(points, 1.0 / points)
+        harmonics[points // 2] = 0.0
+        omega = 2j * np.pi * tone_hz * harmonics
+
+        rates = np.concatenate([np.ones(8), self._lag_rates(), [self.own_pole_s]])
+        active = np.nonzero(rates > 0)[0]
+        floor = np.concatenate([np.full(4, 1e-9), 1e-9 * self._each("gm_s"), np.full(5, 1e-12)])
+        states = np.zeros((13, points))
+        for _ in range(iterations):
+            average = np.mean([self._jacobian(source, states[:, n])
+                               for n, source in enumerate(sources)], axis=0)[np.ix_(active, active)]
+            rows = np.array([self.derivative(source, states[:, n])
+                             for n, source in enumerate(sources)]).T[active]
+            residual = np.fft.fft(states[active], axis=1) * omega - np.fft.fft(rows, axis=1)
+            step = np.real(np.fft.ifft(np.stack(
+                [np.linalg.solve(value * np.eye(active.size) - average, -residual[:, k])
+                 for k, value in enumerate(omega)], axis=1), axis=1))
+            states[active] += step
+            span = np.ptp(states[active], axis=1) + floor[active]
+            if np.all(np.max(np.abs(step), axis=1) <= tolerance * span):
+                return 2.0 * states[NODES.index("out2")]
+        raise MeasurementError(f"harmonic balance did not settle in {iterations} iterations")
+
+    def hd3(self, amplitude_v, tone_hz, periods=8, points=64, steps_per_period=2000):
+        """HD3 in dBc read as the transistors' is, floor checked.
+
+        The steady state of one period comes from harmonic balance on points samples, and is
+        laid out over periods on a grid of steps_per_period, where it goes through the same
+        FFT and floor check as the transistors' waveform.
+        """
+        wave = self.periodic(amplitude_v, tone_hz, points)
+        grid = np.arange(periods * steps_per_period + 1) / steps_per_period
+        spectrum_points = np.fft.rfft(wave) / points
+        harmonics = np.arange(spectrum_points.size)
+        weights = np.where((harmonics == 0) | (harmonics == points // 2), 1.0, 2.0)
+        laid = np.real(np.exp(2j * np.pi * np.outer(grid, harmonics))
+                       @ (weights * spectrum_points))
+        time = grid / tone_hz
+        return spectrum.accept_floor(spectrum.harmonic_distortion(time, laid, tone_hz, periods))
 
     def blocker_im3(self, amplitude_v, periods=2, settle=1, steps_per_period=200, rtol=1e-8):
         """IM3 in dBc of two blockers of differential peak amplitude_v each at 3.0 and 5.9
@@ -362,6 +541,59 @@ class Filter:
 
 
 # PARAMETERS
+def own_phasors(model, tone_hz, amplitude_v, points=256):
+    """2f phasors of sum w cm^2 and sum w q for a sine of differential peak amplitude_v at
+    tone_hz, from the model's small-signal node voltages, time zero at the sine's rise."""
+    phase = 2 * np.pi * np.arange(points) / points
+    source = -0.5j * amplitude_v
+    voltages = [source] + [source * model.transfer(tone_hz, node)[0] for node in NODES]
+    waves = np.real(np.array(voltages)[:, None] * np.exp(1j * phase))
+    return [2.0 * np.mean(part * np.exp(-2j * phase)) for part in model._ripple_parts(waves)]
+
+
+def fit_own_gain(model, vbn, tolerance=OWN_TOLERANCE):
+    """K_cm and K_v that give the measured own ripple on VBN at both characterised tones.
+
+    The ripple is e = s / (1 + s tau_v) (K_cm R_cm + K_v R_v) at twice the tone, with tau_v
+    VBN's pole from the references' path, so the two real gains are fitted to the two complex
+    readings, and each reading must lie within tolerance of the fit.
+    """
+    rows, readings = [], []
+    for tone, reading in zip(vbn["tones_hz"], vbn["own_v"]):
+        lead = 2j * np.pi * 2 * tone
+        lead = lead / (1 + lead * vbn["pole_s"])
+        rows.append([lead * part for part in own_phasors(model, tone, vbn["amplitude_v"])])
+        readings.append(complex(*reading))
+    rows, readings = np.array(rows), np.array(readings)
+    basis = np.vstack([rows.real, rows.imag])
+    gains, *_ = np.linalg.lstsq(basis, np.concatenate([readings.real, readings.imag]), rcond=None)
+    misfit = np.abs(rows @ gains / readings - 1)
+    if not np.all(misfit <= tolerance):
+        raise MeasurementError(f"own ripple on VBN fits its readings only within "
+                               f"{', '.join(f'{value:.0%}' for value in misfit)}")
+    return tuple(float(gain) for gain in gains)
+
+
+def filter_at(table, itune_a, grouping="linearized", large_signal=True):
+    """The model at itune_a, with VBN's own ripple where the parameters are large-signal."""
+    if not large_signal:
+        return Filter(*interpolate(table, itune_a, large_signal=False), grouping)
+    points = sorted((entry["itune_a"], key) for key, entry in table.items() if key in CURRENTS)
+    gains = []
+    for current, key in points:
+        try:
+            vbn = table[key]["vbn"]
+            bare = Filter(*interpolate(table, current))
+            gains.append(fit_own_gain(bare, vbn))
+        except KeyError as error:
+            raise MeasurementError(f"the {key} entry has no {error.args[0]}") from None
+    where = np.log(itune_a)
+    currents = np.log([point[0] for point in points])
+    gain = tuple(float(np.interp(where, currents, column)) for column in zip(*gains))
+    wide, ota, nodes = interpolate(table, itune_a)
+    return Filter(wide, ota, nodes, grouping, own_gain=gain, own_pole_s=ota.tail_pole_s)
+
+
 def interpolate(table, itune_a, large_signal=True):
     """rq_ota_wide's transconductor, rq_ota's and the node capacitances at itune_a.
 
@@ -399,6 +631,9 @@ def interpolate(table, itune_a, large_signal=True):
     # The zero may change sign, so its ratio to the pole goes linearly against log current.
     pole = value(lambda entry: entry["vbn"]["pole_s"])
     lead = value(lambda entry: entry["vbn"]["zero_s"] / entry["vbn"]["pole_s"], logarithmic=False)
+    bend = value(lambda entry: entry["vbn"]["bend_v_v2"], logarithmic=False)
+    if not bend > 0:
+        raise MeasurementError(f"VBN bends by {bend:.3g} V/V^2 with the references, not upwards")
     vbn = dict(tail_zero_s=lead * pole, tail_pole_s=pole)
 
     # RQ_OTA, one tanh pair an input
@@ -409,6 +644,7 @@ def interpolate(table, itune_a, large_signal=True):
                noise_a2_hz=value(lambda entry: entry["noise_a2_hz"]),
                tail_v2=value(lambda entry: entry["tail"]["modulation_v2"], logarithmic=False),
                **vbn)
+    ota["vbn_gain_v"] = ota["tail_v2"] / bend
 
     # RQ_OTA_WIDE, one doublet an input
     def term(pair, name, index, logarithmic=True):
@@ -426,6 +662,7 @@ def interpolate(table, itune_a, large_signal=True):
                 tail_v2=value(lambda entry: entry["wide"]["tail"]["modulation_v2"],
                               logarithmic=False),
                 **vbn)
+    wide["vbn_gain_v"] = wide["tail_v2"] / bend
     return WideTransconductor(**wide), Transconductor(**ota), nodes
 
 
@@ -437,7 +674,7 @@ def tuned(table, target_hz=100e3, grouping="linearized", iterations=8):
     for _ in range(iterations):
         found = Filter(*interpolate(table, current), grouping).cutoff_hz()
         current = float(np.clip(current * target_hz / found, low, high))
-    model = Filter(*interpolate(table, current), grouping)
+    model = filter_at(table, current, grouping)
     if abs(model.cutoff_hz() / target_hz - 1.0) > 1e-3:
         raise MeasurementError(f"no tuning current gives a {target_hz:.4g} Hz cutoff")
     return model, current

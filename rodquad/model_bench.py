@@ -3,11 +3,12 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from rodquad import MeasurementError, spectrum
 from rodquad.characterise import characterise
-from rodquad.model import Filter, interpolate, tuned
+from rodquad.model import Filter, filter_at, interpolate, tuned
 from rodquad.post import format_value
 from rodquad.raw import RawFileError, read_vectors
 
@@ -111,13 +112,13 @@ def run(folder, header, netlist):
     # MODEL AT THE HD3 CONDITION
     model, current = tuned(table)
     hd3 = model.hd3(AMPLITUDE_V, TONE_HZ)["hd3_dbc"]
-    halved = model.hd3(AMPLITUDE_V, TONE_HZ, steps_per_period=4000)["hd3_dbc"]
+    halved = model.hd3(AMPLITUDE_V, TONE_HZ, points=128)["hd3_dbc"]
     if abs(halved - hd3) >= STEP_LIMIT_DB:
-        raise MeasurementError(f"model HD3 moves {abs(halved - hd3):.2f} dB for a halved step")
+        raise MeasurementError(f"model HD3 moves {abs(halved - hd3):.2f} dB for twice the points")
     hd3_200 = model.hd3(2 * AMPLITUDE_V, TONE_HZ)["hd3_dbc"]
 
     # MODEL UNDER TWO BLOCKERS
-    blockers = Filter(*interpolate(table, table["nom"]["itune_a"]))
+    blockers = filter_at(table, table["nom"]["itune_a"])
     im3 = blockers.blocker_im3(AMPLITUDE_V)["im3_dbc"]
 
     transistors = transistor_hd3(folder, header, netlist)[0]
@@ -130,11 +131,33 @@ def run(folder, header, netlist):
             ("im3_dbc", im3)]
 
 
+def speed(folder, header, netlist):
+    """Times of the model and of the transistors on the hd3 row's record, and their ratio.
+
+    Both search their own 100 kHz tuning current and read 100 and 200 mVpp at 10 kHz. The
+    characterisation that the model needs is not timed, as it serves every record of a run.
+    """
+    require_extracted(netlist)
+    table = characterise(folder, header, netlist, ROOT)
+
+    start = time.perf_counter()
+    model, _ = tuned(table)
+    readings = [model.hd3(level, TONE_HZ)["hd3_dbc"] for level in (AMPLITUDE_V, 2 * AMPLITUDE_V)]
+    model_s = time.perf_counter() - start
+
+    start = time.perf_counter()
+    transistors = transistor_hd3(folder, header, netlist)[0]
+    transistor_s = time.perf_counter() - start
+    return [("model_s", model_s), ("transistor_s", transistor_s),
+            ("ratio", transistor_s / model_s), ("hd3_dbc", readings[0]),
+            ("hd3_tr_dbc", transistors)]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"hd3": run, "cutoff": cutoff}
+    benches = {"hd3": run, "cutoff": cutoff, "speed": speed}
     if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m rodquad.model_bench hd3|cutoff", file=sys.stderr)
+        print("usage: python3 -m rodquad.model_bench hd3|cutoff|speed", file=sys.stderr)
         return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from rodquad import MeasurementError, spectrum
-from rodquad.model import CURRENTS, Filter, interpolate, tuned
+from rodquad.model import CURRENTS, filter_at, tuned
 from rodquad.model_bench import transistor_deck, transistor_hd3
 from rodquad.post import blocker_levels
 
@@ -27,12 +27,7 @@ def model_at(table, key, grouping="linearized"):
     if key == "nom":
         model, current = tuned(table, grouping=grouping)
         return model, current
-    return Filter(*interpolate(table, table[key]["itune_a"]), grouping), table[key]["itune_a"]
-
-
-def settle_periods(tone_hz, cutoff_hz):
-    """Periods to settle before the read, about 16 time constants of the Q 1.3 pair."""
-    return 2 + int(np.ceil(20.0 * tone_hz / cutoff_hz))
+    return filter_at(table, table[key]["itune_a"], grouping), table[key]["itune_a"]
 
 
 def _hd3(job):
@@ -44,9 +39,7 @@ def _hd3(job):
     table, key, grouping, amplitude_vpp, tone_hz = job
     model, _ = model_at(table, key, grouping)
     try:
-        return model.hd3(amplitude_vpp / 2, tone_hz,
-                         settle=settle_periods(tone_hz, model.cutoff_hz()),
-                         steps_per_period=STEPS)["hd3_dbc"], ""
+        return model.hd3(amplitude_vpp / 2, tone_hz)["hd3_dbc"], ""
     except MeasurementError as error:
         return float("nan"), f"no reading: {error}"
 
@@ -143,9 +136,8 @@ def transistor_rows(runs, pool):
 
 def _point_model(job):
     table, current, amplitude_vpp, tone = job
-    model = Filter(*interpolate(table, current))
-    return model.hd3(amplitude_vpp / 2, tone, settle=settle_periods(tone, model.cutoff_hz()),
-                     steps_per_period=STEPS)["hd3_dbc"]
+    model = filter_at(table, current)
+    return model.hd3(amplitude_vpp / 2, tone)["hd3_dbc"]
 
 
 # TWO BLOCKERS
@@ -178,7 +170,7 @@ def _blocker_transistors(job):
 
 def _blocker_model(job):
     table, key, amplitude = job
-    return Filter(*interpolate(table, table[key]["itune_a"])).blocker_im3(amplitude)["im3_dbc"]
+    return filter_at(table, table[key]["itune_a"]).blocker_im3(amplitude)["im3_dbc"]
 
 
 def blocker_rows(runs, pool):

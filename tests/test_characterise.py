@@ -336,8 +336,12 @@ def test_missing_wide_sweep_fails(tmp_path, no_ngspice):
 
 
 
+OWN_RIPPLE = (2e-8 + 1.2e-7j, 3.1e-7 + 4.9e-7j)   # own ripple on VBN at twice each tone
+
+
 def fake_vbn_runs(folder, stem, zero=3.98e-5, pole=1.91e-6, bend=2.1e-3):
-    """Raw files of a VBN run whose ripple follows a zero and a pole, tones of a 100 kHz cutoff."""
+    """Raw files of a VBN run whose ripple follows a zero and a pole, tones of a 100 kHz cutoff,
+    then of the runs with the biquads driven, whose ripple is OWN_RIPPLE."""
     down = np.linspace(0, -0.15, 31)
     up = np.linspace(0, 0.15, 31)
     for half, v in (("down", down), ("up", up)):
@@ -349,6 +353,8 @@ def fake_vbn_runs(folder, stem, zero=3.98e-5, pole=1.91e-6, bend=2.1e-3):
                                               * np.exp(4j * np.pi * tone * time)))
         write_raw(folder / f"{stem}_{index}.raw", "Transient Analysis",
                   {"time": time, "vbn": 0.47 + bend * square})
+        own = 0.47 + bend * 0.05 ** 2 / 2 + np.real(OWN_RIPPLE[index] * np.exp(4j * np.pi * tone * time))
+        write_raw(folder / f"{stem}_{index + 2}.raw", "Transient Analysis", {"time": time, "vbn": own})
 
 
 def test_reading_of_a_healthy_vbn_run(tmp_path, no_ngspice):
@@ -357,6 +363,17 @@ def test_reading_of_a_healthy_vbn_run(tmp_path, no_ngspice):
     assert found["zero_s"] == pytest.approx(3.98e-5, rel=1e-4)
     assert found["pole_s"] == pytest.approx(1.91e-6, rel=1e-3)
     assert found["tones_hz"] == [2500.0, 10000.0]
+    assert found["bend_v_v2"] == pytest.approx(2.1e-3, rel=1e-6)
+    assert found["amplitude_v"] == 0.05
+    for reading, expected in zip(found["own_v"], OWN_RIPPLE):
+        assert complex(*reading) == pytest.approx(expected, rel=1e-6)
+
+
+def test_missing_driven_vbn_run_fails(tmp_path, no_ngspice):
+    fake_vbn_runs(tmp_path, "vbn_nom")
+    (tmp_path / "vbn_nom_3.raw").unlink()
+    with pytest.raises(MeasurementError, match="vbn_nom_3.raw"):
+        characterise_vbn(tmp_path, "header", "netlist", ROOT, 145e-9, "vbn_nom", 100e3)
 
 
 def test_missing_vbn_run_fails(tmp_path, no_ngspice):

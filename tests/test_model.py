@@ -5,8 +5,8 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from rodquad import MeasurementError, spectrum
-from rodquad.model import (Filter, Transconductor, WideTransconductor, interpolate, tail_scale,
-                           tuned)
+from rodquad.model import (Filter, Transconductor, WideTransconductor, filter_at, fit_own_gain,
+                           interpolate, own_phasors, tail_scale, tuned)
 from rodquad.model_bench import require_extracted
 from rodquad.response import natural_frequency
 
@@ -40,13 +40,39 @@ def table(scale=1.0, offset_v=0.054):
                         "pole_s": 60e-9 / ratio, "output_conductance_s": 1e-9 * ratio,
                         "noise_a2_hz": 1e-26 * ratio,
                         "tail": {"modulation_v2": 0.004 * (step + 1)},
-                        "vbn": {"zero_s": 35e-6 / ratio * (1 - step), "pole_s": 1.5e-6 / ratio},
+                        "vbn": {"zero_s": 35e-6 / ratio * (1 - step), "pole_s": 1.5e-6 / ratio,
+                                "bend_v_v2": 1.8e-4, "amplitude_v": 0.05,
+                                "tones_hz": [2500.0 * ratio, 10000.0 * ratio]},
                         "wide": {"transconductance_s": 1.99e-6 * ratio * scale,
                                  "pair_a": dict(doublet), "pair_b": dict(doublet),
                                  "pole_s": 50e-9 / ratio, "output_conductance_s": 2e-9 * ratio,
                                  "noise_a2_hz": 1.6e-26 * ratio,
                                  "tail": {"modulation_v2": 0.005 * (step + 1)}},
                         "nodes_f": dict(NODES)}
+    return with_own_ripple(entries, OWN_GAIN)
+
+
+OWN_GAIN = (-0.016, 0.23)
+
+
+def own_readings(model, vbn, gains):
+    """The own ripple on VBN that gains give at the entry's tones."""
+    readings = []
+    for tone in vbn["tones_hz"]:
+        lead = 2j * np.pi * 2 * tone
+        lead = lead / (1 + lead * vbn["pole_s"])
+        common, square = own_phasors(model, tone, vbn["amplitude_v"])
+        value = lead * (gains[0] * common + gains[1] * square)
+        readings.append([value.real, value.imag])
+    return readings
+
+
+def with_own_ripple(entries, gains):
+    for entry in entries.values():
+        entry["vbn"]["own_v"] = [[0.0, 0.0]] * 2
+    for entry in entries.values():
+        model = Filter(*interpolate(entries, entry["itune_a"]))
+        entry["vbn"]["own_v"] = own_readings(model, entry["vbn"], gains)
     return entries
 
 
@@ -81,28 +107,53 @@ def test_doublet_slope_at_rest_is_its_share_of_gm():
         assert doublet.slope(1, gate) == pytest.approx(rise, rel=1e-6)
 
 
-@pytest.mark.parametrize("tail", [{}, dict(tail_v2=0.8, tail_zero_s=40e-6, tail_pole_s=2e-6),
-                                  dict(tail_v2=0.3)])
-def test_jacobian_matches_the_state_equations(tail):
+OWN = dict(own_gain=(-2e-3, 4e-4), own_pole_s=2e-6)
+
+
+@pytest.mark.parametrize("tail,own", [({}, {}), (dict(tail_v2=0.8, tail_zero_s=40e-6, tail_pole_s=2e-6), {}),
+                                      (dict(tail_v2=0.3), {}),
+                                      (dict(tail_v2=0.3, vbn_gain_v=20.0), OWN)])
+def test_jacobian_matches_the_state_equations(tail, own):
     wide = WideTransconductor(2e-6, 50e-9, 2e-9, doublets=(ideal_doublet(4),) * 2, offset_v=2e-3, **tail)
     ota = Transconductor(1.9e-6, 60e-9, 1e-9, (0.07, 0.075), share_a=0.45, **tail)
     state = np.concatenate([[0.03, -0.02, 0.05, 0.01], 1e-8 * np.array([1.0, -2.0, 0.5, 3.0]),
-                            [2e-3, 1e-3, 3e-3, 4e-3]])
+                            [2e-3, 1e-3, 3e-3, 4e-3], [3e-7]])
     for grouping in ("linearized", "conventional"):
-        model = Filter(wide, ota, NODES, grouping)
+        model = Filter(wide, ota, NODES, grouping, **own)
         jacobian = model._jacobian(0.04, state)
-        for column in range(12):
-            step = np.zeros(12)
+        for column in range(13):
+            step = np.zeros(13)
             step[column] = 1e-6 * max(abs(state[column]), 1e-3)
             rise = (model.derivative(0.04, state + step) - model.derivative(0.04, state - step))
             assert jacobian[:, column] == pytest.approx(rise / (2 * step[column]), rel=1e-5, abs=1e-3)
 
 
-def test_halved_step_moves_hd3_little():
+def test_harmonic_balance_matches_the_transient():
+    # tail modulation and the own ripple included, read through the same FFT
+    tail = dict(tail_v2=0.036, tail_zero_s=40e-6, tail_pole_s=2e-6, vbn_gain_v=20.0)
+    model = Filter(WideTransconductor(2e-6, 50e-9, 2e-9, doublets=(ideal_doublet(4),) * 2, **tail),
+                   Transconductor(2e-6, 60e-9, 1e-9, (0.07, 0.07), **tail), NODES,
+                   own_gain=(-0.02, 0.3), own_pole_s=2e-6)
+    for amplitude in (0.05, 0.4):
+        time, wave = model.waveform(amplitude, 10e3, periods=10, steps_per_period=2000)
+        transient = spectrum.harmonic_distortion(time, wave, 10e3, 8)
+        balance = model.hd3(amplitude, 10e3)
+        assert balance["hd3_dbc"] == pytest.approx(transient["hd3_dbc"], abs=0.01)
+        assert balance["fundamental"] == pytest.approx(transient["fundamental"], rel=1e-6)
+
+
+def test_harmonic_balance_that_cannot_settle_fails():
+    model = Filter(WIDE, OTA, NODES)
+    with pytest.raises(MeasurementError, match="did not settle"):
+        model.periodic(0.05, 10e3, iterations=1)
+    with pytest.raises(MeasurementError, match="even count"):
+        model.periodic(0.05, 10e3, points=33)
+
+
+def test_doubled_points_move_hd3_little():
     model = Filter(WideTransconductor(2e-6, 50e-9, 2e-9, doublets=(ideal_doublet(4),) * 2),
                    Transconductor(2e-6, 60e-9, 1e-9, (0.07, 0.07)), NODES)
-    readings = [model.hd3(0.05, 10e3, periods=2, settle=1, steps_per_period=steps)["hd3_dbc"]
-                for steps in (2000, 4000)]
+    readings = [model.hd3(0.05, 10e3, periods=2, points=points)["hd3_dbc"] for points in (64, 128)]
     assert abs(readings[0] - readings[1]) < 0.3
     assert -115 < readings[0] < -85
 
@@ -110,16 +161,16 @@ def test_halved_step_moves_hd3_little():
 def test_wide_transconductor_lowers_hd3():
     ota = Transconductor(2e-6, 60e-9, 1e-9, (0.07, 0.07))
     wide = WideTransconductor(2e-6, 60e-9, 1e-9, doublets=(ideal_doublet(4),) * 2)
-    plain = Filter(ota, ota, NODES).hd3(0.05, 10e3, periods=2, settle=1)["hd3_dbc"]
-    doublet = Filter(wide, ota, NODES).hd3(0.05, 10e3, periods=2, settle=1)["hd3_dbc"]
+    plain = Filter(ota, ota, NODES).hd3(0.05, 10e3, periods=2)["hd3_dbc"]
+    doublet = Filter(wide, ota, NODES).hd3(0.05, 10e3, periods=2)["hd3_dbc"]
     assert doublet < plain - 6
 
 
 def test_conventional_grouping_is_far_less_linear():
     ota = Transconductor(2e-6, 60e-9, 1e-9, (0.07, 0.07))
     wide = WideTransconductor(2e-6, 60e-9, 1e-9, doublets=(ideal_doublet(4),) * 2)
-    linear = Filter(wide, ota, NODES).hd3(0.05, 10e3, periods=2, settle=1)["hd3_dbc"]
-    plain = Filter(wide, ota, NODES, "conventional").hd3(0.05, 10e3, periods=2, settle=1)["hd3_dbc"]
+    linear = Filter(wide, ota, NODES).hd3(0.05, 10e3, periods=2)["hd3_dbc"]
+    plain = Filter(wide, ota, NODES, "conventional").hd3(0.05, 10e3, periods=2)["hd3_dbc"]
     assert plain > linear + 30
 
 
@@ -170,10 +221,10 @@ def test_model_without_tail_modulation_is_unchanged():
     quiet = Filter(dataclasses.replace(wide, tail_zero_s=40e-6, tail_pole_s=2e-6),
                    dataclasses.replace(ota, tail_zero_s=40e-6, tail_pole_s=2e-6), NODES)
     state = np.concatenate([[0.03, -0.02, 0.05, 0.01], 1e-8 * np.array([1.0, -2.0, 0.5, 3.0]),
-                            [2e-3, 1e-3, 3e-3, 4e-3]])
+                            [2e-3, 1e-3, 3e-3, 4e-3], [0.0]])
     assert quiet.derivative(0.04, state)[:8] == pytest.approx(plain.derivative(0.04, state)[:8],
                                                                rel=1e-15)
-    readings = [model.hd3(0.05, 10e3, periods=2, settle=1)["hd3_dbc"] for model in (plain, quiet)]
+    readings = [model.hd3(0.05, 10e3, periods=2)["hd3_dbc"] for model in (plain, quiet)]
     assert readings[1] == pytest.approx(readings[0], abs=1e-6)
 
 
@@ -181,9 +232,9 @@ def test_tail_modulation_raises_the_filter_hd3():
     wide = WideTransconductor(2e-6, 50e-9, 2e-9, doublets=(ideal_doublet(4),) * 2)
     ota = Transconductor(2e-6, 60e-9, 1e-9, (0.07, 0.07))
     tail = dict(tail_v2=0.036, tail_zero_s=40e-6, tail_pole_s=2e-6)
-    plain = Filter(wide, ota, NODES).hd3(0.05, 10e3, periods=2, settle=1)["hd3_dbc"]
+    plain = Filter(wide, ota, NODES).hd3(0.05, 10e3, periods=2)["hd3_dbc"]
     modulated = Filter(dataclasses.replace(wide, **tail), dataclasses.replace(ota, **tail),
-                       NODES).hd3(0.05, 10e3, periods=2, settle=1)["hd3_dbc"]
+                       NODES).hd3(0.05, 10e3, periods=2)["hd3_dbc"]
     assert modulated > plain + 3
 
 
@@ -318,6 +369,45 @@ def test_small_signal_interpolation_needs_no_pairs():
 def test_interpolation_outside_the_range_fails():
     with pytest.raises(MeasurementError):
         interpolate(table(), 145e-9 * 30)
+
+
+def test_own_gain_is_found_from_its_readings():
+    entries = table()
+    for key in ("min", "nom", "max"):
+        model = Filter(*interpolate(entries, entries[key]["itune_a"]))
+        assert fit_own_gain(model, entries[key]["vbn"]) == pytest.approx(OWN_GAIN, rel=1e-6)
+    model = filter_at(entries, 145e-9 * 3)
+    assert model.own_gain == pytest.approx(OWN_GAIN, rel=1e-6)
+    assert model.own_pole_s == pytest.approx(1.5e-6 / 3, rel=1e-9)
+    assert model.ota.vbn_gain_v == pytest.approx(model.ota.tail_v2 / 1.8e-4, rel=1e-9)
+
+
+def test_own_ripple_that_fits_no_gains_fails():
+    entries = table()
+    vbn = entries["nom"]["vbn"]
+    # a quarter period late at the lower tone
+    vbn["own_v"][0] = [-vbn["own_v"][0][1], vbn["own_v"][0][0]]
+    with pytest.raises(MeasurementError, match="own ripple"):
+        fit_own_gain(Filter(*interpolate(entries, 145e-9)), vbn)
+
+
+def test_missing_own_ripple_fails():
+    entries = table()
+    del entries["max"]["vbn"]["own_v"]
+    with pytest.raises(MeasurementError, match="own_v"):
+        filter_at(entries, 145e-9)
+
+
+def test_own_ripple_is_a_square_of_the_inputs():
+    # The common-mode and square parts grow as the amplitude squared, and the ripple
+    # reaches the model's current through VBN.
+    model = filter_at(table(), 145e-9)
+    small, large = (np.array(own_phasors(model, 10e3, level)) for level in (0.05, 0.1))
+    assert large == pytest.approx(4 * small, rel=1e-3)
+    quiet = dataclasses.replace(model, own_pole_s=0.0)
+    loud = dataclasses.replace(model, own_gain=(10 * OWN_GAIN[0], 10 * OWN_GAIN[1]))
+    readings = [each.hd3(0.05, 10e3, periods=2)["hd3_dbc"] for each in (quiet, loud)]
+    assert readings[1] != pytest.approx(readings[0], abs=0.5)
 
 
 def test_tuned_filter_reaches_its_cutoff_either_way():

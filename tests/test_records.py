@@ -1,13 +1,7 @@
 import pytest
 
 from rodquad import MeasurementError
-from rodquad.records import find_runs, offset_sigma_mv, settle_periods
-
-
-def test_settling_grows_with_the_tone():
-    assert settle_periods(1e3, 100e3) == 3
-    assert settle_periods(100e3, 100e3) == 22
-    assert settle_periods(100e3, 100e3) == settle_periods(10e3, 10e3)
+from rodquad.records import find_runs, offset_sigma_mv
 
 
 def test_offset_sigma_from_its_row(tmp_path):

@@ -225,6 +225,26 @@ the schematic unless stated otherwise.
      CMFBs themselves with the references held (0.57, 0.93 and 0.39 uV at tt, ss_cold and
      ff_hot), which depends on each OTA's own signals and is not carried. This model is kept.
 
+  4. The ripple that the OTAs' own tails put on VBN carried in the model. With the references
+     held and the biquads driven, VBN ripples by 0.58 uV at 20 kHz at tt and I_nom, of which
+     the transistors' HD3 moves by 1.4e-6 of the fundamental. Its two tones fit a tail that
+     follows its gates' common mode through the body effect and rises with ln cosh of their
+     difference, coupled through the tails' gate-drain capacitance (misfit 1.1 and 4.2% at
+     I_nom, up to 21% at I_min). This gives 2.40, 4.39 and 0.44 dB. tt is met. This model is
+     kept.
+
+  What is left at ss_cold was isolated on the schematic biquad 2 at tt with VBN held by 1 F,
+  by a 0 V source in each OTA output. The third harmonic of each output current, less its
+  linear part, summed through the measured transfer to the output, gives the transistors'
+  HD3 within 0.3e-6. Against the model's tanh the currents in place read 1.48 times for the
+  doublet, 0.78 at +8 degrees for transconductor 1 of biquad 2 and 0.86 for transconductor 2.
+  A DC sweep of rq_ota alone gives c3/c1 of -54.1 1/V^2 against the fit's -58.1, and a sine
+  with the filter's pair common mode on both inputs moves that by 2%, so the OTA alone does
+  not explain the difference. The node common modes ripple by 7 to 13 uV at 2f, and with the
+  pairs' Gm moving by 0.13 per volt of common mode (DC sweep) that common mode turns into
+  0.11 of transconductor 1's term in biquad 2 and 0.03 of transconductor 2's. The model has
+  no common-mode state, so that conversion and the rest of the difference are not carried.
+
   Two circuit trials narrowed the VBN ripple at its source instead, and neither was kept.
   Copies of W 4 (against W 16) stay in saturation and gave -106.3, -104.6 and -100.0 dBc
   with the model of attempt 2 off by 3.08, 4.07 and 5.93 dB, but their lower drains left the
