@@ -28,6 +28,9 @@ FIT_TOLERANCE = 0.02   # rms residual of the tanh fit, share of I_s
 DOUBLET_TERMS = 2      # offset tanh pairs in each input of rq_ota_wide
 DOUBLET_WINDOW_V = 0.1  # doublet fit window, the peak of two 200 mVpp blockers at a doublet
 DOUBLET_TOLERANCE = 0.002  # rms residual of the doublet fit, share of the summed I_k
+CUBIC_SWEEP_V = 0.04   # rq_ota's pairs swept over +-0.04 V for the cubic at rest
+CUBIC_STEP_V = 0.001
+CUBIC_ORDER = 7        # polynomial that the cubic comes from
 TAIL_SWEEP_V = 0.15    # bias references swept over +-0.15 V differential
 TAIL_STEP_V = 0.005
 TAIL_DELTA_V = 0.02    # pair inputs held at +-delta while the references move
@@ -147,6 +150,24 @@ def fit_tanh_sum(v, current, count=DOUBLET_TERMS, window=DOUBLET_WINDOW_V,
                                f"inside +-{window:.3g} V, above {tolerance:.1%}")
     terms = terms[np.argsort(terms[:, 1])]
     return [tuple(float(value) for value in term) for term in terms], residual
+
+
+def fit_cubic(v, current, order=CUBIC_ORDER):
+    """c3/c1 in 1/V^2 of current = sum_k c_k v^k, a polynomial of order fitted to a sweep near
+    rest, and the scale V = sqrt(-c1 / (3 c3)) of the tanh pair with that cubic.
+
+    In band the filter drives each pair over a few mV, where the cubic at rest sets the
+    third harmonic, so the pair's tanh takes the scale that gives it.
+    """
+    v, current = sampled(v, current, least=order + 8, what="cubic sweep and current")
+    _rising(v, current, "pair")
+    span = max(-v.min(), v.max())
+    coefficients = np.polynomial.polynomial.polyfit(v / span, current, order)
+    coefficients = coefficients / span ** np.arange(order + 1)
+    ratio = float(coefficients[3] / coefficients[1])
+    if not ratio < 0:
+        raise MeasurementError(f"pair cubic c3/c1 is {ratio:.3g} 1/V^2, so it does not compress")
+    return ratio, float(np.sqrt(-1.0 / (3.0 * ratio)))
 
 
 def fit_tail_modulation(v, gain, window=TAIL_WINDOW_V, share=TAIL_SHARE, floor=TAIL_FLOOR):
@@ -431,11 +452,22 @@ noise v(sense) vda dec 40 1 1g
 setplot previous
 write ${stem}_noise.raw onoise_spectrum
 
-* TAIL MODULATION, both pairs held at +delta and then -delta
-* The tails move by parts in 1e5 to 1e4 over the sweep, so the tolerances tighten for it
-* alone.
+* The cubic and the tails move the currents by parts in 1e5 to 1e4, so the tolerances
+* tighten for them alone.
 option reltol=1e-7 vntol=1e-10 abstol=1e-16
 save i(voutp) i(voutn)
+
+* PAIR SWEEPS NEAR REST, for the cubic
+dc vda -$cubic $cubic $cubicstep
+let ip = i(voutp)
+let in = i(voutn)
+write ${stem}_cubic_a.raw ip in
+dc vdb -$cubic $cubic $cubicstep
+let ip = i(voutp)
+let in = i(voutn)
+write ${stem}_cubic_b.raw ip in
+
+* TAIL MODULATION, both pairs held at +delta and then -delta
 alter vda dc=$delta
 alter vdb dc=$delta
 dc vtail -$tail $tail $tailstep
@@ -620,6 +652,7 @@ def characterise_ota(folder, header, netlist, itune, stem, large_signal=True, ce
     """
     text = (_preamble(header, netlist, [], itune, f"rodquad {cell} characterisation")
             + "\n" + OTA_DECK.substitute(stem=stem, sweep=SWEEP_V, step=SWEEP_STEP_V, cell=cell,
+                                cubic=CUBIC_SWEEP_V, cubicstep=CUBIC_STEP_V,
                                 delta=TAIL_DELTA_V, tail=TAIL_SWEEP_V, tailstep=TAIL_STEP_V))
     _run(folder, stem, text)
     try:
@@ -635,6 +668,11 @@ def _read_ota(folder, stem, large_signal=True, fit=_pair):
                                              ["v-sweep", "ip", "in"])
         try:
             figures[f"pair_{pair}"] = fit(v, (positive - negative) / 2)
+            if fit is _pair:
+                v, positive, negative = read_vectors(folder / f"{stem}_cubic_{pair}.raw",
+                                                     ["v-sweep", "ip", "in"])
+                cubic, scale = fit_cubic(v, (positive - negative) / 2)
+                figures[f"pair_{pair}"].update(cubic_v2=cubic, small_scale_v=scale)
         except MeasurementError as error:
             raise MeasurementError(f"pair {pair.upper()}: {error}") from None
 

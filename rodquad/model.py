@@ -637,10 +637,13 @@ def interpolate(table, itune_a, large_signal=True):
     vbn = dict(tail_zero_s=lead * pole, tail_pole_s=pole)
 
     # RQ_OTA, one tanh pair an input
-    pairs = [(value(lambda entry, pair=pair: entry[pair]["current_a"] / entry[pair]["scale_v"]),
-              value(lambda entry, pair=pair: entry[pair]["scale_v"])) for pair in ("pair_a", "pair_b")]
-    ota.update(scale_v=tuple(scale for _, scale in pairs),
-               share_a=pairs[0][0] / (pairs[0][0] + pairs[1][0]),
+    # Each pair's tanh takes the scale of its cubic at rest, where the filter drives it, and
+    # its share of gm from the wide sweep's fit.
+    slopes = [value(lambda entry, pair=pair: entry[pair]["current_a"] / entry[pair]["scale_v"])
+              for pair in ("pair_a", "pair_b")]
+    small = [value(lambda entry, pair=pair: entry[pair]["small_scale_v"]) for pair in ("pair_a", "pair_b")]
+    ota.update(scale_v=tuple(small),
+               share_a=slopes[0] / sum(slopes),
                noise_a2_hz=value(lambda entry: entry["noise_a2_hz"]),
                tail_v2=value(lambda entry: entry["tail"]["modulation_v2"], logarithmic=False),
                **vbn)

@@ -6,13 +6,14 @@ import pytest
 from rawfile import write_raw
 from rodquad import MeasurementError
 from rodquad.characterise import (TAIL_DELTA_V, characterise, characterise_ota, characterise_vbn,
-                                  fit_tail_modulation, fit_tanh, fit_tanh_sum, node_capacitance,
+                                  fit_cubic, fit_tail_modulation, fit_tanh, fit_tanh_sum, node_capacitance,
                                   output_conductance, phasor, pole_time_constant, tuning_currents,
                                   white_density, zero_pole)
 
 ROOT = Path(__file__).parent.parent
 FREQUENCY = np.logspace(0, 9, 361)
 SWEEP = np.linspace(-0.5, 0.5, 201)
+CUBIC = np.linspace(-0.04, 0.04, 81)
 
 
 # PAIR
@@ -246,6 +247,9 @@ def fake_runs(folder, stem, garble=None, current=70e-9 * np.tanh(SWEEP / 0.075),
     for pair in ("a", "b"):
         write_raw(folder / f"{stem}_pair_{pair}.raw", "DC transfer characteristic",
                   {"v-sweep": SWEEP, "ip": current, "in": -current})
+        near = 70e-9 * np.tanh(CUBIC / 0.075)
+        write_raw(folder / f"{stem}_cubic_{pair}.raw", "DC transfer characteristic",
+                  {"v-sweep": CUBIC, "ip": near, "in": -near})
     gm = 1.86e-6 / (1 + 2j * np.pi * FREQUENCY * 48e-9)
     write_raw(folder / f"{stem}_gm.raw", "AC Analysis",
               {"frequency": FREQUENCY, "ip": gm, "in": -gm}, complex_data=True)
@@ -277,9 +281,27 @@ def test_reading_of_healthy_runs(tmp_path, no_ngspice):
     assert figures["output_conductance_s"] == pytest.approx(0.35e-9, rel=1e-3)
     assert figures["noise_a2_hz"] == pytest.approx(5.5e-13 ** 2, rel=1e-6)
     assert figures["tail"]["modulation_v2"] == pytest.approx(0.036, rel=1e-6)
+    assert figures["pair_a"]["small_scale_v"] == pytest.approx(0.075, rel=1e-3)
 
 
-@pytest.mark.parametrize("garble", ["pair_b", "gm", "noise", "tail_plus", "tail_minus"])
+def test_cubic_of_a_tanh_pair():
+    # tanh(v / V) has c3/c1 = -1 / (3 V^2); a wrong order or a factor of 2 in V misses
+    for scale in (0.06, 0.09):
+        cubic, found = fit_cubic(CUBIC, 1e-7 * np.tanh(CUBIC / scale))
+        assert cubic == pytest.approx(-1 / (3 * scale ** 2), rel=5e-3)
+        assert found == pytest.approx(scale, rel=3e-3)
+
+
+def test_cubic_of_an_expanding_or_falling_sweep_fails():
+    with pytest.raises(MeasurementError, match="compress"):
+        fit_cubic(CUBIC, 1e-7 * (CUBIC + 50 * CUBIC ** 3))
+    with pytest.raises(MeasurementError, match="does not rise"):
+        fit_cubic(CUBIC, -1e-7 * np.tanh(CUBIC / 0.07))
+    with pytest.raises(MeasurementError):
+        fit_cubic(CUBIC[:5], np.tanh(CUBIC[:5]))
+
+
+@pytest.mark.parametrize("garble", ["pair_b", "cubic_a", "gm", "noise", "tail_plus", "tail_minus"])
 def test_garbled_raw_file_fails(tmp_path, no_ngspice, garble):
     fake_runs(tmp_path, "ota_nom", garble)
     with pytest.raises(MeasurementError):

@@ -35,8 +35,10 @@ def table(scale=1.0, offset_v=0.054):
                    "scale_v": [0.078] * 2, "residual": 1e-4}
         entries[key] = {"itune_a": 145e-9 * ratio,
                         "transconductance_s": 2e-6 * ratio * scale,
-                        "pair_a": {"current_a": 70e-9 * ratio * scale, "scale_v": 0.07},
-                        "pair_b": {"current_a": 70e-9 * ratio * scale, "scale_v": 0.07},
+                        "pair_a": {"current_a": 70e-9 * ratio * scale, "scale_v": 0.068,
+                                   "small_scale_v": 0.07},
+                        "pair_b": {"current_a": 70e-9 * ratio * scale, "scale_v": 0.068,
+                                   "small_scale_v": 0.07},
                         "pole_s": 60e-9 / ratio, "output_conductance_s": 1e-9 * ratio,
                         "noise_a2_hz": 1e-26 * ratio,
                         "tail": {"modulation_v2": 0.004 * (step + 1)},

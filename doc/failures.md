@@ -230,8 +230,15 @@ the schematic unless stated otherwise.
      the transistors' HD3 moves by 1.4e-6 of the fundamental. Its two tones fit a tail that
      follows its gates' common mode through the body effect and rises with ln cosh of their
      difference, coupled through the tails' gate-drain capacitance (misfit 1.1 and 4.2% at
-     I_nom, up to 21% at I_min). This gives 2.40, 4.39 and 0.44 dB. tt is met. This model is
-     kept.
+     I_nom, up to 21% at I_min). This gives 2.40, 4.39 and 0.44 dB.
+  5. rq_ota's tanh scale taken from its cubic at rest (a sweep of +-40 mV fitted to seventh
+     order: c3/c1 -54.1 and -73.2 1/V^2 at tt and ss_cold) instead of the fit over +-4 V_s,
+     which put the cubic 7 to 8% high. This gives 1.89, 3.55 and 0.36 dB, and is kept.
+  6. A common-mode term: each node's common mode set by its CMFB as lambda (u^2 - u_ref^2),
+     lambda read from an OTA follower with its CMFB, and turned into a differential current
+     by the pairs' Gm against their common mode. At tt it read 3.1 dB, worse than without it,
+     and against the common modes measured in place the follower's lambda gave the right
+     size but the opposite phase at three nodes of four. Not kept.
 
   What is left at ss_cold was isolated on the schematic biquad 2 at tt with VBN held by 1 F,
   by a 0 V source in each OTA output. The third harmonic of each output current, less its
@@ -244,6 +251,8 @@ the schematic unless stated otherwise.
   pairs' Gm moving by 0.13 per volt of common mode (DC sweep) that common mode turns into
   0.11 of transconductor 1's term in biquad 2 and 0.03 of transconductor 2's. The model has
   no common-mode state, so that conversion and the rest of the difference are not carried.
+  Feeding every CMFB the exact common modes of its inputs cuts those ripples from 7 to 10 uV
+  to about 1 uV, so they come from the CMFB's own even-order sensing.
 
   Two circuit trials narrowed the VBN ripple at its source instead, and neither was kept.
   Copies of W 4 (against W 16) stay in saturation and gave -106.3, -104.6 and -100.0 dBc
