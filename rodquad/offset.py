@@ -60,3 +60,45 @@ def common_mode_error_mv(time, pairs, at=None):
         common = (np.interp(at, time, positive) + np.interp(at, time, negative)) / 2
         errors[name] = abs(common - np.interp(at, time, reference)) * 1e3
     return worst(errors, "max")
+
+
+def common_mode_ring_mv(time, pairs, period, kick):
+    """Largest peak-to-peak of (vp + vn)/2 - reference over the last period of the run, in mV.
+
+    pairs is as for common_mode_error_mv. The run must reach two periods past the kick
+    time, so that the window holds the response and not the kick itself. Returns the
+    peak-to-peak and the name of the worst pair.
+    """
+    if not pairs:
+        raise MeasurementError("no output pairs")
+    time, _ = _run(time)
+    if not period > 0:
+        raise MeasurementError(f"period {period!r} is not positive")
+    start = time[-1] - period
+    if start < kick + period:
+        raise MeasurementError(f"run ends at {time[-1]:.4g} s, less than two periods of "
+                               f"{period:.4g} s after the kick at {kick:.4g} s")
+    inside = time > start
+    if np.count_nonzero(inside) < 4:
+        raise MeasurementError("too few time points in the last period")
+
+    rings = {}
+    for name, (positive, negative, reference) in pairs.items():
+        _, (positive, negative, reference) = _run(time, positive, negative, reference)
+        error = (positive + negative) / 2 - reference
+        window = np.concatenate(([np.interp(start, time, error)], error[inside]))
+        rings[name] = float(np.ptp(window)) * 1e3
+    return worst(rings, "max")
+
+
+def step_mv(time, wave, at, period):
+    """Change of a waveform from time at to the mean of the run's last period, in mV."""
+    time, (wave,) = _run(time, wave)
+    start = time[-1] - period
+    if not time[0] <= at < start:
+        raise MeasurementError(f"the last period from {start:.4g} s does not follow "
+                               f"{at:.4g} s inside the run")
+    window = np.concatenate(([start], time[time > start]))
+    values = np.interp(window, time, wave)
+    mean = np.sum(np.diff(window) * (values[1:] + values[:-1]) / 2) / (window[-1] - window[0])
+    return float(mean - np.interp(at, time, wave)) * 1e3

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from rodquad import MeasurementError
-from rodquad import cmrange, loop, margins, offset, response, spectrum
+from rodquad import cmrange, margins, offset, response, spectrum
 from rodquad.raw import RawFileError, read_vectors
 from rodquad.worst import worst
 
@@ -17,7 +17,6 @@ OTA_OUTPUTS = {  # common-mode pair of each OTA output, and the input pair that 
 }
 INPUTS = ("v(inp)", "v(inn)")  # filter input, the input of biquad 1
 OUTPUT_ALIASES = ("v(out2p)", "v(out2n)")  # filter output under the name of its OTA
-POSITIONS = (1, 2, 3, 4)
 
 
 def _path(name):
@@ -36,8 +35,9 @@ def transfer_of(name):
     return frequency.real, output / source
 
 
-def _common_mode(name, at=None):
-    """Worst OTA output common mode against its own biquad's input common mode."""
+def _output_pairs(name):
+    """Time, the input common mode and each OTA output pair with its biquad's input common
+    mode, from a transient raw file."""
     names = ["time", *INPUTS] + [node for *pair, _ in OTA_OUTPUTS.values() for node in pair]
     try:
         time, inp, inn, *nodes = read_vectors(_path(name), names)
@@ -50,6 +50,12 @@ def _common_mode(name, at=None):
                for index, ota in enumerate(OTA_OUTPUTS)}
     references = {"input": (inp + inn) / 2, "out1": sum(outputs["out1"]) / 2}
     pairs = {ota: (*outputs[ota], references[OTA_OUTPUTS[ota][2]]) for ota in OTA_OUTPUTS}
+    return time, references["input"], pairs
+
+
+def _common_mode(name, at=None):
+    """Worst OTA output common mode against its own biquad's input common mode."""
+    time, _, pairs = _output_pairs(name)
     return offset.common_mode_error_mv(time, pairs, at)
 
 
@@ -288,68 +294,39 @@ def cmrr(options):
 
 
 def startup(options):
-    """Worst common-mode error of the start-up runs, each input case at each current.
+    """Worst common-mode error of the start-up runs, each input case at each current, and
+    the worst ring after a common-mode kick.
 
     Files startup_CASE_min.raw, startup_CASE_nom.raw and startup_CASE_max.raw,
     for each CASE of --cases, are transients with time, v(inp), v(inn) and the
-    eight OTA outputs, judged at their own time (--at-min, --at-nom, --at-max)
-    against their own biquad's input common mode.
+    eight OTA outputs. cm_err_mv is judged at each run's own time (--at-min, --at-nom,
+    --at-max) against its own biquad's input common mode. There the input common mode
+    steps by --kick mV, and cm_ring_mv is the largest peak-to-peak of that error over
+    the run's last period (--period-min, --period-nom, --period-max).
     """
-    errors = {}
+    errors, rings = {}, {}
     for case in options.cases.split(","):
-        for end, at in (("min", options.at_min), ("nom", options.at_nom),
-                        ("max", options.at_max)):
+        for end, at, period in (("min", options.at_min, options.period_min),
+                                ("nom", options.at_nom, options.period_nom),
+                                ("max", options.at_max, options.period_max)):
             name = f"startup_{case}_{end}.raw"
             try:
-                value, ota = _common_mode(name, at)
+                time, common, pairs = _output_pairs(name)
+                value, ota = offset.common_mode_error_mv(time, pairs, at)
+                kick = offset.step_mv(time, common, at, period)
+                if not abs(abs(kick) - options.kick) <= 0.1 * options.kick:
+                    raise MeasurementError(f"the input common mode steps by {kick:.3g} mV "
+                                           f"after {at:.4g} s, not by {options.kick:g} mV")
+                ring, ringing = offset.common_mode_ring_mv(time, pairs, period, at)
             except MeasurementError as error:
                 raise MeasurementError(f"{name}: {error}") from None
             errors[f"{name} {ota}"] = value
+            rings[f"{name} {ringing}"] = ring
     value, where = worst(errors, "max")
     print(f"startup: worst common mode in {where}", file=sys.stderr)
-    return [("cm_err_mv", value)]
-
-
-def cmloop(options):
-    """Lowest common-mode loop phase margin of four positions at each tuning end.
-
-    Files cmloop_low_v.raw and cmloop_low_i.raw (lowest tuning current) and
-    cmloop_high_v.raw and cmloop_high_i.raw (highest) are AC runs, the _v run
-    with AC 1 on every probe's voltage source and the _i run with AC 1 on every
-    probe's current source. Each holds frequency, probe_v1 to probe_v4 and
-    probe_i1 to probe_i4. For position k, probe_vk is v(x) and probe_ik is
-    i(vprobek) of a probe wired as
-
-        Vprobek x y dc 0 ac {vac}
-        Iprobek 0 x dc 0 ac {iac}
-
-    with x on either side of the break. The four positions are separate
-    circuits, so one run drives all four probes at once.
-    """
-    names = (["frequency"] + [f"probe_v{position}" for position in POSITIONS]
-             + [f"probe_i{position}" for position in POSITIONS])
-    count = len(POSITIONS)
-    figures = []
-    for end in ("low", "high"):
-        frequency, *voltage_run = read_vectors(_path(f"cmloop_{end}_v.raw"), names)
-        frequency_i, *current_run = read_vectors(_path(f"cmloop_{end}_i.raw"), names)
-        if frequency.shape != frequency_i.shape or not np.allclose(frequency, frequency_i):
-            raise MeasurementError(f"cmloop_{end}: the two runs differ in frequency")
-
-        margins = {}
-        for index, position in enumerate(POSITIONS):
-            v1, i1 = voltage_run[index], voltage_run[count + index]
-            v2, i2 = current_run[index], current_run[count + index]
-            try:
-                gain = loop.tian_loop_gain(v1, i1, v2, i2)
-                margins[position] = loop.phase_margin(frequency, gain)[1]
-            except MeasurementError as error:
-                raise MeasurementError(f"cmloop_{end} position {position}: {error}") from None
-
-        value, position = worst(margins, "min")
-        print(f"cmloop: lowest margin at the {end} end is position {position}", file=sys.stderr)
-        figures.append((f"pm_{end}_deg", value))
-    return figures
+    ring, where = worst(rings, "max")
+    print(f"startup: largest ring after the kick in {where}", file=sys.stderr)
+    return [("cm_err_mv", value), ("cm_ring_mv", ring)]
 
 
 def margins_run(options):
@@ -430,7 +407,14 @@ def parser():
     sub.add_argument("--at-min", type=float, default=10e-3, help="judging time at I_min in s")
     sub.add_argument("--at-nom", type=float, default=500e-6, help="judging time at I_nom in s")
     sub.add_argument("--at-max", type=float, default=35e-6, help="judging time at I_max in s")
-    command("cmloop", cmloop)
+    sub.add_argument("--period-min", type=float, default=200e-6,
+                     help="last period read for the ring at I_min in s")
+    sub.add_argument("--period-nom", type=float, default=10e-6,
+                     help="last period read for the ring at I_nom in s")
+    sub.add_argument("--period-max", type=float, default=667e-9,
+                     help="last period read for the ring at I_max in s")
+    sub.add_argument("--kick", type=float, default=50.0,
+                     help="common-mode step at the input after the judging time in mV")
     command("margins", margins_run)
     return top
 

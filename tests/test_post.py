@@ -439,29 +439,35 @@ def test_offset_missing_file_fails(tmp_path, monkeypatch, capsys):
     assert code != 0 and not figures
 
 
-def write_startup(folder, name, stop, at, error_mv, input_cm=0.9):
-    """Commons that pass at the judging time with error_mv on mid2, then settle."""
-    time = np.linspace(0, stop, 2001)
+def write_startup(folder, name, stop, at, error_mv, input_cm=0.9, kick=0.05, ring_mv=0.0):
+    """Commons that pass at the judging time with error_mv on mid2, then settle, and after a
+    common-mode step of kick V at the input at that time, follow it with a ring of ring_mv
+    peak on mid1 that does not decay."""
+    time = np.union1d(np.linspace(0, stop, 2001), [at])
     settle = error_mv * 1e-3 * np.exp(-(time - at) / (0.02 * stop))
-    level = input_cm + 0 * time
+    step = kick * np.clip((time - at) / (0.001 * stop), 0, 1)
+    ring = ring_mv * 1e-3 * np.sin(2 * np.pi * 60 * (time - at) / stop) * (time > at)
+    level = input_cm + step
     write_nodes(folder / f"startup_{name}.raw", time,
-                [level, level, level - settle, level + 0.1 * settle], input_cm=input_cm)
+                [level + ring, level, level - settle, level + 0.1 * settle], input_cm=level)
 
 
-def write_startups(folder, errors, stop_min=12e-3, driven_cm=0.81):
-    """The six start-up runs, errors_mv by name, the driven case at driven_cm."""
+def write_startups(folder, errors, stop_min=12e-3, driven_cm=0.81, kick=0.05, rings=None):
+    """The six start-up runs, errors_mv and rings_mv by name, the driven case at driven_cm."""
     for case, input_cm in (("held", 0.9), ("driven", driven_cm)):
         for end, stop, at in (("min", stop_min, 10e-3), ("nom", 600e-6, 500e-6),
                               ("max", 40e-6, 35e-6)):
             write_startup(folder, f"{case}_{end}", stop, min(at, stop),
-                          errors.get(f"{case}_{end}", 0.5), input_cm)
+                          errors.get(f"{case}_{end}", 0.5), input_cm, kick,
+                          (rings or {}).get(f"{case}_{end}", 0.0))
 
 
 def test_startup(tmp_path, monkeypatch, capsys):
     write_startups(tmp_path, {"held_min": 3.0, "held_nom": 7.0, "driven_max": 5.0})
     code, figures, error = run(tmp_path, monkeypatch, capsys, "startup")
     assert code == 0
-    assert figures == {"cm_err_mv": pytest.approx(7.0, rel=1e-3)}
+    assert figures == {"cm_err_mv": pytest.approx(7.0, rel=1e-3),
+                       "cm_ring_mv": pytest.approx(0.0, abs=0.02)}
     assert "startup_held_nom.raw mid2" in error
 
 
@@ -469,7 +475,7 @@ def test_startup_worst_in_the_driven_case(tmp_path, monkeypatch, capsys):
     write_startups(tmp_path, {"held_nom": 7.0, "driven_min": 9.0}, driven_cm=0.99)
     code, figures, error = run(tmp_path, monkeypatch, capsys, "startup")
     assert code == 0
-    assert figures == {"cm_err_mv": pytest.approx(9.0, rel=1e-3)}
+    assert figures["cm_err_mv"] == pytest.approx(9.0, rel=1e-3)
     assert "startup_driven_min.raw mid2" in error
 
 
@@ -479,27 +485,30 @@ def test_startup_run_short_of_judging_time_fails(tmp_path, monkeypatch, capsys):
     assert code != 0 and not figures and "startup_held_min.raw" in error
 
 
+@pytest.mark.parametrize("rings", [{"held_nom": 2.0, "driven_max": 3.0},
+                                   {"held_nom": 3.0, "driven_max": 2.0}])
+def test_startup_ring_after_the_kick(tmp_path, monkeypatch, capsys, rings):
+    write_startups(tmp_path, {"held_min": 3.0}, driven_cm=0.99, kick=-0.05, rings=rings)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "startup")
+    assert code == 0
+    assert figures["cm_err_mv"] == pytest.approx(3.0, rel=1e-3)
+    worst = max(rings, key=rings.get)
+    assert figures["cm_ring_mv"] == pytest.approx(2 * rings[worst], rel=0.02)
+    assert f"ring after the kick in startup_{worst}.raw mid1" in error
+
+
+@pytest.mark.parametrize("kick", [0.0, 0.025, 0.1])
+def test_startup_without_its_kick_fails(tmp_path, monkeypatch, capsys, kick):
+    write_startups(tmp_path, {}, kick=kick)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "startup")
+    assert code != 0 and not figures and "steps by" in error
+
+
 def test_startup_missing_case_fails(tmp_path, monkeypatch, capsys):
     write_startups(tmp_path, {})
     (tmp_path / "startup_driven_nom.raw").unlink()
     code, figures, error = run(tmp_path, monkeypatch, capsys, "startup")
     assert code != 0 and not figures and "startup_driven_nom.raw" in error
-
-
-# CMLOOP
-def test_cmloop(tian_runs, tmp_path, monkeypatch, capsys):
-    code, figures, error = run(tian_runs, monkeypatch, capsys, "cmloop")
-    assert code == 0
-    assert figures == {"pm_low_deg": pytest.approx(40.70, abs=1.0),
-                       "pm_high_deg": pytest.approx(43.42, abs=1.0)}
-    assert "low end is position 4" in error and "high end is position 1" in error
-
-
-def test_cmloop_missing_file_fails(tian_runs, tmp_path, monkeypatch, capsys):
-    for name in ("cmloop_low_v.raw", "cmloop_low_i.raw", "cmloop_high_v.raw"):
-        shutil.copy(tian_runs / name, tmp_path)
-    code, figures, error = run(tmp_path, monkeypatch, capsys, "cmloop")
-    assert code != 0 and not figures and "cmloop_high_i.raw" in error
 
 
 # COMMAND LINE

@@ -49,8 +49,8 @@ and ff_hot (ff, 1.98 V, 85 C, passives low).
 | noise, 100 Hz to 1 MHz, estimated from .noise | at most 500 uVrms | 262 uVrms | 226 uVrms | 304 uVrms |
 | noise_stretch | at most 300 uVrms (stretch) | 262 uVrms | | |
 | offset, sigma of 30 mismatch samples | at most 8 mV | 3.73 mV | | |
-| cm_pm_low, CM loop phase margin at I_min | at least 55 deg | 79.5 deg | 80.2 deg | 78.1 deg |
-| cm_pm_high, CM loop phase margin at I_max | at least 55 deg | 66.3 deg | 67.9 deg | 65.1 deg |
+| cm_pm_low, CM loop phase margin at I_min, worst of four loops and two loads | at least 55 deg | 77.6 deg | 78.3 deg | 76.1 deg |
+| cm_pm_high, CM loop phase margin at I_max, worst of four loops and two loads | at least 55 deg | 63.8 deg | 65.6 deg | 62.5 deg |
 | startup, CM error after a supply ramp | at most 20 mV | 1.6 mV | 2.6 mV | 8.1 mV |
 | power at 100 kHz cutoff, 1.8 V | at most 7 uW | 5.83 uW | | |
 | model_agreement, model HD3 against the transistors (model) | at most 3 dB | 3.54 dB, missed | 6.06 dB, missed | 0.70 dB |
@@ -63,16 +63,28 @@ the in-band HD3 sits near -104 dBc, where a 2f ripple on VBN that the model does
 sets the difference. Its three attempts are in the [failure log](doc/failures.md). The startup row reads each OTA
 output against its own biquad's input common mode, with the input held at 0.9 V and with a
 driving stage that ramps up with the supply and settles at half of it, and gives the worse
-case. The [datasheet](doc/datasheet.md) gives every figure with its condition and source, and
-the curves.
+case. After its judging time the input common mode steps by 50 mV through the source
+resistance, and the project's startup_ring row reads what is left of the response five
+periods later. The [datasheet](doc/datasheet.md) gives every figure with its condition and
+source, and the curves.
 
-The project adds rows of its own. Three hold the filter where a receiver drives it.
+The two cm_pm rows come from `signoff sim signoff/rodquad.toml cmloop --corner
+tt,ss_cold,ff_hot -j 2`, run on 2026-12-24 after the closing run, because the cmloop bench
+changed then. It breaks each CM loop at its own CMC inside both biquads with Tian's probe, in
+the whole filter as the run simulates it (biquad 2 extracted), with the load at 0.5 and at
+1.5 pF a side. At both tuning ends and every corner the worst loop is biquad 1's output at
+0.5 pF.
+
+The project adds rows of its own. Three hold the filter where a receiver drives it, and one
+shows that no CM loop rings. startup_ring comes from `signoff sim signoff/rodquad.toml
+startup --corner tt,ss_cold,ff_hot -j 2` on 2026-12-24, not from the closing run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | cm_range, input common-mode offset from 0.9 V with the cutoff within 3% and the passband and stop figures held, worse of I_nom and I_max | at least 100 mV | 150 mV | 150 mV | 150 mV |
 | cmrr, 1 kHz at I_nom, worst of 30 mismatch samples | at least 50 dB | 56.2 dB (median 65.1 dB) | | |
 | blocker, two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff, product at 2 f1 - f2 against one blocker at the input, worse of I_nom and I_max | at most -40 dBc | -51.8 dBc | -47.8 dBc | -56.5 dBc |
+| startup_ring, largest peak-to-peak of an OTA output's CM error over the last cutoff period, five periods after a 50 mV CM step at the input, worst of I_min, I_nom and I_max | at most 1 mV | 0.0051 mV | 0.0052 mV | 0.0043 mV |
 
 The cmin bench steps the input common mode from 150 mV under 0.9 V to 150 mV over it in
 25 mV steps, so 150 mV is the whole sweep. Within +-100 mV the cutoff moves by at most
@@ -201,7 +213,8 @@ at tt and ss_cold, and HD3 reads -115.2 and -89.3 dBc at tt.
 
 `make crossings` runs the cutoff, tune, cmloop and startup benches at nine crossings of
 process, supply, temperature and passives that the three signed corners do not combine
-(benches/crossings.toml). The cutoff row holds at tt alone, so its spread here is
+(benches/crossings.toml). Its cm_pm columns come from the cmloop bench before it ran in the
+whole filter, which read 1.9 and 2.5 degrees more on the two rows at tt (failure log). The cutoff row holds at tt alone, so its spread here is
 information, which the tuning current absorbs. Every other figure meets its row. The cmin
 and cmrr benches were not run at the crossings. We aim for
 20% margin on the tuning range at every crossing (at least 1200 kHz at I_max and at most
@@ -258,7 +271,7 @@ common mode is the driving stage's, within the 0.8 to 1.0 V that the cm_range ro
 | spice/ | one subcircuit a file: rq_ota, rq_ota_wide, rq_cmfb, rq_bias, rq_bq1, rq_bq2, rq_filter |
 | benches/ | ngspice testbenches, one a figure group, and the crossing corners |
 | layout/ | Magic script of biquad 2 and the script of its picture |
-| rodquad/ | raw-file reader, extractors that the benches call as post steps, the model, its characterisation and its records |
+| rodquad/ | raw-file reader, extractors that the benches call as post steps, the command benches of the model and the CM loops (with the netlist transform that places the probes), the model, its characterisation and its records |
 | signoff/ | sign-off configurations (the filter, biquad 2), the locked limits and the pending list |
 | tests/ | extractor tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet and its plots, design review and failure log |

@@ -60,6 +60,9 @@ otherwise, and a figure from `make datasheet` names its other corner. The source
 - **mismatch**: `make blocker-mismatch`, run once on 2026-12-23, five fixed-seed samples at tt.
 - **crossings**: `make crossings`, run once on 2026-12-23 at nine crossings of process, supply,
   temperature and passives.
+- **bench**: `signoff sim signoff/rodquad.toml cmloop startup --corner tt,ss_cold,ff_hot -j 2`,
+  run once on 2026-12-24 on the same netlists, after the cmloop bench moved into the whole
+  filter and the start-up bench gained its common-mode step.
 
 | Parameter | Condition | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
@@ -87,9 +90,10 @@ otherwise, and a figure from `make datasheet` names its other corner. The source
 | Cutoff shift | input common mode 0.8 to 1.0 V, I_max | +0.69% | -0.89% (ff_hot) | within 3% | CI |
 | CMRR | 1 kHz, I_nom, 30 mismatch samples at tt | 65.1 dB median | 56.2 dB | at least 50 dB | CI |
 | CMRR | the same at an input common mode of 0.8 and 1.0 V, tt and ss_cold | 64.9 and 64.9 dB median | 54.8 dB (ss_cold, 0.8 V) | | records |
-| CM loop phase margin | I_min | 79.5 deg | 78.1 deg | at least 55 deg | CI |
-| CM loop phase margin | I_max | 66.3 deg | 65.1 deg, 63.6 deg over the crossings | at least 55 deg | CI, crossings |
+| CM loop phase margin | I_min, worst of the four loops, load 0.5 and 1.5 pF a side | 77.6 deg | 76.1 deg (ff_hot) | at least 55 deg | bench |
+| CM loop phase margin | I_max, the same | 63.8 deg | 62.5 deg (ff_hot) | at least 55 deg | bench |
 | CM error after a supply ramp | 10 us ramp, worst of I_min, I_nom, I_max, input held at 0.9 V or ramped to VDD/2 | 1.6 mV | 8.1 mV | at most 20 mV | CI |
+| CM ring after a CM step | 50 mV at the input after the ramp, peak-to-peak over the last cutoff period five periods later, worst of I_min, I_nom, I_max | 0.0051 mV | 0.0052 mV (ss_cold) | at most 1 mV | bench |
 | Supply power | 100 kHz cutoff, 1.8 V, tuning current included | 5.82 uW | | at most 7 uW | CI |
 | Supply power | I_min to I_max, 1.8 V | 0.29 to 115 uW | | | datasheet |
 | PSRR | 1 kHz, I_nom | 95.5 dB | 96.7 dB (ss_cold), 76.9 dB over 30 mismatch samples at tt | | datasheet |

@@ -134,6 +134,31 @@ the schematic unless stated otherwise.
   amp, so it ran I_max at 200 and 400 mVpp and read a false -35.4 dBc. The deck now keeps
   both levels as strings before the first run, and the post step fails unless the input
   blocker of the second run is twice that of the first.
+- **CM loops judged on typed-in node loads.** The cmloop bench built four OTA positions with
+  node loads from the first drawing and never simulated the filter or the extracted biquad 2.
+  It now breaks each loop at its own CMC inside the filter that the run simulates. At tt,
+  I_min and I_max, the old positions against the new loops (0.5 pF, and 1.5 pF where the load
+  moves the figure) read:
+
+  | Loop | Old bench | Whole filter |
+  |---|---|---|
+  | Biquad 1 middle node | 83.3 and 74.1 deg | 82.8 and 74.5 deg |
+  | Biquad 1 output | 79.5 and 66.3 deg | 77.6 and 63.8 deg |
+  | Biquad 2 middle node | 83.6 and 73.5 deg | 80.4 and 70.3 deg |
+  | Filter output (old: 1 pF MIM) | 85.3 and 77.9 deg | 81.4 and 72.7 deg, 83.7 and 77.3 deg at 1.5 pF |
+
+  Biquad 1's output loop crosses unity 8% higher than the old position (1645 against
+  1520 kHz at I_max), which suggests that the typed-in load overstated its CM capacitance
+  by about that much. With biquad 2's
+  schematic in place of its extraction the same bench reads 72.4 deg on biquad 2's middle
+  node at I_max, so the extraction (76 to 80 fF of wiring on each CMC against none in the
+  schematic, and the folding nodes) costs 2.1 deg there. Every loop still meets the
+  55 degree rows.
+- **Start-up row blind to a CM loop with little margin.** A trial with a 9.8 pF MIM on each
+  CMC of biquad 1 (a copy of the tree, not kept) read 1.59 mV on the startup row at tt, the
+  same as the design, while the cmloop bench gave it 17.6 deg at I_max. The start-up bench
+  now steps the input common mode by 50 mV after its judging time, and the startup_ring row
+  reads 12.87 mV for that trial against 0.0051 mV for the design.
 - The first mismatch deck of the OTA cells left the OTAs without differential feedback, so
   the outputs railed differentially and read as a 360 mV common-mode error. That deck now
   uses the transconductor 2 connection.
