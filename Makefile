@@ -38,7 +38,7 @@ signoff: layout
 	signoff run signoff/rq_bq2.toml || status=1; \
 	exit $$status
 
-# SATURATION MARGINS at both tuning ends, every corner, input common mode 0.9 V and +-100 mV
+# SATURATION MARGINS at I_min, I_nom and I_max, every corner, input common mode 0.9 V and +-100 mV
 margins:
 	@mkdir -p $(RESULTS)
 	@for corner in $(CORNERS); do \
@@ -72,7 +72,8 @@ crossings:
 	@$(PYTHON) -m rodquad.results --corners $(CROSSINGS) --complete \
 	  build/crossings/spec/values.csv | tee $(RESULTS)/crossings.md
 
-# DATASHEET: figures at tt and ss_cold, mismatch samples of the rejection, plots in doc/
+# DATASHEET: figures at tt and ss_cold, the blocker level at every corner, mismatch samples of
+# the rejection, plots in doc/
 datasheet: records
 	@mkdir -p $(DATASHEET)
 	@for bench in $(DATASHEET_BENCHES); do \
@@ -82,11 +83,15 @@ datasheet: records
 	done
 	@signoff sim benches/datasheet.toml tuning --corner tt --out $(DATASHEET)/tuning \
 	  > $(DATASHEET)/tuning.log 2>&1 || { tail -n 5 $(DATASHEET)/tuning.log; exit 1; }
+	@signoff sim benches/datasheet.toml blocker_level --corner tt,ss_cold,ff_hot -j 2 \
+	  --out $(DATASHEET)/blocker_level > $(DATASHEET)/blocker_level.log 2>&1 \
+	  || { tail -n 5 $(DATASHEET)/blocker_level.log; exit 1; }
 	@signoff sim benches/datasheet.toml rejection --corner tt --samples 30 -j 2 \
 	  --out $(DATASHEET)/samples/rejection > $(DATASHEET)/samples.log 2>&1 \
 	  || { tail -n 5 $(DATASHEET)/samples.log; exit 1; }
 	$(PYTHON) -m rodquad.datasheet table $(DATASHEET) --output $(DATASHEET)/figures.csv \
 	  $(foreach bench,$(DATASHEET_BENCHES),$(bench):tt,ss_cold) tuning:tt \
+	  blocker_level:tt,ss_cold,ff_hot \
 	  "samples/rejection:tt_sample_*"
 	$(PYTHON) -m rodquad.plots $(DATASHEET) doc
 
@@ -122,9 +127,9 @@ blocker-mismatch:
 	@status=0; \
 	signoff sim $(CONFIG) blocker --corner tt --samples 5 -j 5 --out build/blocker_mismatch \
 	  > $(RESULTS)/blocker_mismatch.log 2>&1 || status=1; \
-	figures="im3_dbc im3_nom_dbc im3_max_dbc im3_rise_nom_db im3_rise_max_db im3_floor_dbc"; \
+	figures="im3_dbc im3_min_dbc im3_nom_dbc im3_max_dbc im3_rise_min_db im3_rise_nom_db im3_rise_max_db im3_floor_dbc"; \
 	{ echo "| Sample | $${figures// / | } | Row, at most -40 dBc |"; \
-	  echo "|---|---|---|---|---|---|---|---|"; \
+	  echo "|---|---|---|---|---|---|---|---|---|---|"; \
 	  for sample in 1 2 3 4 5; do \
 	    log=build/blocker_mismatch/spec/blocker/tt_sample_$$sample/post.log; \
 	    line="| $$sample"; \

@@ -1,4 +1,4 @@
-rodquad two-blocker intermodulation at the nominal and highest tuning currents
+rodquad two-blocker intermodulation at the lowest, nominal and highest tuning currents
 .include ../spice/rq_filter.spice
 .include tuning.inc
 .include frontend.inc
@@ -43,30 +43,41 @@ save outp outn inp inn
 set single = "$&single"
 set doubled = "$&doubled"
 
-let scales = vector(2)
-let scales[0] = 1
-let scales[1] = max_scale
+* The passband gain is read at 50 Hz at I_min and at 1 kHz at I_nom and I_max.
+let scales = vector(3)
+let scales[0] = min_scale
+let scales[1] = 1
+let scales[2] = max_scale
+let references = vector(3)
+let references[0] = 50
+let references[1] = 1e3
+let references[2] = 1e3
 let e = 0
-while e < 2
+while e < 3
   if e = 0
+    set end = min
+  end
+  if e = 1
     set end = nom
-  else
+  end
+  if e = 2
     set end = max
   end
   let value = scales[e]
+  let reference = references[e]
   alterparam scale = $&value
   alterparam amp = $single
   reset
 
-  * CUTOFF, -3 dB FROM THE 1 kHz GAIN
+  * CUTOFF, -3 dB FROM THE PASSBAND GAIN
   * A failed meas keeps the value set before it, which the checks catch.
-  ac dec 40 1k 20meg
+  ac dec 40 10 20meg
   set plot_{$end} = $curplot
   let gain = db(v(outp) - v(outn))
   let g0 = 1e9
-  meas ac g0 find gain at=1e3
+  meas ac g0 find gain at=$&reference
   if g0 > 1e8
-    echo "blocker: no 1 kHz gain at I_$end"
+    echo "blocker: no passband gain at I_$end"
     quit 1
   end
   let g3 = g0 - 3
@@ -105,15 +116,18 @@ while e < 2
   let e = e + 1
 end
 
-* CUTOFFS AND TONES OF BOTH CURRENTS
+* CUTOFFS AND TONES OF THE THREE CURRENTS
 setplot new
+let fc_min = {$plot_min}.fc
 let fc_nom = {$plot_nom}.fc
 let fc_max = {$plot_max}.fc
+let first_min = {$plot_min}.first
+let second_min = {$plot_min}.second
 let first_nom = {$plot_nom}.first
 let second_nom = {$plot_nom}.second
 let first_max = {$plot_max}.first
 let second_max = {$plot_max}.second
 let window = periods
-write blocker_tones.raw fc_nom fc_max first_nom second_nom first_max second_max window
+write blocker_tones.raw fc_min fc_nom fc_max first_min second_min first_nom second_nom first_max second_max window
 .endc
 .end

@@ -1,4 +1,4 @@
-rodquad saturation margin of every device at both tuning ends
+rodquad saturation margin of every device at the tuning ends and the nominal current
 .include ../spice/rq_filter.spice
 .include tuning.inc
 .include frontend.inc
@@ -21,6 +21,12 @@ set width=400
 * LOWEST TUNING CURRENT
 op
 show m : vds vdsat > margins_min.txt
+
+* NOMINAL TUNING CURRENT
+alterparam scale=1
+reset
+op
+show m : vds vdsat > margins_nom.txt
 
 * HIGHEST TUNING CURRENT
 alterparam scale=$&max_scale

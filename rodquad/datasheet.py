@@ -11,16 +11,18 @@ from scipy.interpolate import CubicSpline
 from rodquad import MeasurementError, sampled
 from rodquad import response, spectrum
 from rodquad.response import gain_at, rejection_db
-from rodquad.post import command_parser, format_value, transfer_of
+from rodquad.post import (BLOCKER_ENDS, blocker_reading, blocker_tones, command_parser,
+                          format_value, transfer_of)
 from rodquad.raw import read_vectors
 
 SETTLE_TOLERANCE = 0.01        # of the final envelope
 AMPLITUDE_TOLERANCE_DB = 0.1  # final tone against the AC response
 HD3_TARGET_DBC = -40.0
+IM3_TARGET_DBC = -40.0
 PAIRS = (("mid1", "mid1p", "mid1n"), ("out1", "out1p", "out1n"),
          ("mid2", "mid2p", "mid2n"), ("out2", "out2p", "out2n"))
-UNITS = (("_dbc", "dBc"), ("_db", "dB"), ("_us", "us"), ("_vpp", "Vpp"), ("_khz", "kHz"),
-         ("_uw", "uW"), ("_mv", "mV"), ("_na", "nA"), ("_uvrms", "uVrms"),
+UNITS = (("_dbc", "dBc"), ("_db", "dB"), ("_us", "us"), ("_mvpp", "mVpp"), ("_vpp", "Vpp"),
+         ("_khz", "kHz"), ("_uw", "uW"), ("_mv", "mV"), ("_na", "nA"), ("_uvrms", "uVrms"),
          ("_nv", "nV/rtHz"))
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)$")
 
@@ -285,6 +287,65 @@ def swing(options):
     return figures
 
 
+def doubling_rise_db(levels, readings):
+    """Rise of a product between two levels, in dB per doubling of the level."""
+    span = np.log2(levels[1] / levels[0])
+    if not span > 0:
+        raise MeasurementError("levels must be positive and rising")
+    return float((readings[1] - readings[0]) / span)
+
+
+def blocker_level(options):
+    """Blocker level for a -40 dBc product at each tuning current, and the lowest of them.
+
+    level_tones.raw holds the cutoffs and tones as the blocker bench's tones do, and
+    level_END_LEVEL.raw, for END min, nom and max and LEVEL in mVpp a blocker, are
+    its transients, read as the blocker bench reads them. The first blocker at the
+    input must match the LEVEL of the name. Levels are read in rising order up to
+    the first whose product is above -40 dBc, and between the two levels around
+    that crossing the product must rise 11 dB or more per doubling, as the blocker
+    bench requires, so that residue is not taken for a product. The crossing is
+    interpolated in dB of level.
+    """
+    folder = Path(_path("."))
+    expected = {f"level_{end}_{level}.raw" for end in BLOCKER_ENDS for level in options.levels}
+    written = {path.name for path in folder.glob("level_*_*.raw")}
+    if written - expected:
+        raise MeasurementError(f"{', '.join(sorted(written - expected))} not among --levels")
+    tones = blocker_tones(folder / "level_tones.raw", options.first, options.second)
+
+    figures, crossings = [], {}
+    for end in BLOCKER_ENDS:
+        levels, readings = [], []
+        for level in options.levels:
+            name = f"level_{end}_{level}.raw"
+            reading = blocker_reading(folder / name, tones, end)
+            driven = 2e3 * reading["blocker"]
+            if abs(driven / level - 1) > 0.01:
+                raise MeasurementError(f"{name}: the first blocker is {driven:.1f} mVpp, "
+                                       f"not {level}")
+            levels.append(level)
+            readings.append(reading["im3_dbc"])
+            figures.append((f"im3_{end}_{level}_dbc", reading["im3_dbc"]))
+            if reading["im3_dbc"] >= IM3_TARGET_DBC:
+                break
+        try:
+            crossings[end] = crossing_amplitude(levels, readings, IM3_TARGET_DBC)
+        except MeasurementError as error:
+            raise MeasurementError(f"I_{end}: {error}") from None
+        rise = doubling_rise_db(levels[-2:], readings[-2:])
+        if not rise >= spectrum.IM3_LEAST_RISE_DB:
+            raise MeasurementError(f"I_{end}: the product rises {rise:.2f} dB per doubling "
+                                   f"from {levels[-2]} to {levels[-1]} mVpp, under "
+                                   f"{spectrum.IM3_LEAST_RISE_DB:g} dB")
+        figures += [(f"level_{end}_mvpp", crossings[end]), (f"rise_{end}_db", rise)]
+
+    end = min(crossings, key=crossings.get)
+    print(f"blocker_level: the lowest level is at I_{end}", file=sys.stderr)
+    return [("level_40dbc_mvpp", crossings[end]),
+            ("level_margin_db", 20 * np.log10(crossings[end] / options.reference))] + figures
+
+
 def response_ends(options):
     """Cutoff of response_min.raw, response_nom.raw and response_max.raw."""
     figures = []
@@ -412,6 +473,16 @@ def parser():
                      required=True, help="amplitudes in mVpp, with commas, as the deck runs them")
     sub.add_argument("--f0", type=float, default=10e3, help="tone frequency in Hz")
     sub.add_argument("--periods", type=int, default=8, help="whole periods in the FFT window")
+    sub = command("blocker_level", blocker_level)
+    sub.add_argument("--levels", type=lambda text: [int(level) for level in text.split(",")],
+                     required=True,
+                     help="blocker levels in mVpp, with commas, as the deck runs them")
+    sub.add_argument("--first", type=float, default=3.0,
+                     help="lower blocker in multiples of the measured cutoff")
+    sub.add_argument("--second", type=float, default=5.9,
+                     help="upper blocker in multiples of the measured cutoff")
+    sub.add_argument("--reference", type=float, default=100.0,
+                     help="level in mVpp that the margin is read against")
     command("response", response_ends)
     sub = command("tuning", tuning)
     sub.add_argument("--points", type=int, default=9, help="tuning points of the deck")

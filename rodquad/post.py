@@ -82,48 +82,65 @@ def _scalar(name, vector):
     return float(vector[0])
 
 
-def blocker_levels(folder, first_multiple=3.0, second_multiple=5.9):
-    """Two-blocker readings of a blocker bench run folder, at both currents and levels.
+BLOCKER_ENDS = ("min", "nom", "max")  # tuning currents of the blocker benches
 
-    blocker_tones.raw holds the cutoffs that the deck measured (fc_nom, fc_max),
-    the blocker frequencies that its sources ran (first_nom, second_nom,
-    first_max, second_max) and window, the whole periods of the base
-    2 f1 - f2 that are read. blocker_END_LEVEL.raw, for END nom and max and
-    LEVEL 100 and 200 (the deck's amp and twice it), are transients with time,
-    vod and vin (the differential input at the filter pins). Every floor must lie
-    20 dB under its reading, and the blocker of the second level must be twice
-    that of the first. Returns the tones and {END: {LEVEL: reading}}.
+
+def blocker_tones(path, first_multiple=3.0, second_multiple=5.9):
+    """The cutoffs, blocker frequencies and window that a blocker deck wrote.
+
+    The file holds fc_END (the cutoff that the deck measured), first_END and
+    second_END (the blocker frequencies that its sources ran), for END min, nom and
+    max, and window, the whole periods of the base 2 f1 - f2 that are read. Each
+    blocker must sit at its multiple of its own current's cutoff.
     """
-    names = ["fc_nom", "fc_max", "first_nom", "second_nom", "first_max", "second_max",
-             "window"]
-    vectors = read_vectors(os.path.join(folder, "blocker_tones.raw"), names)
+    name = os.path.basename(path)
+    names = [f"{key}_{end}" for key in ("fc", "first", "second") for end in BLOCKER_ENDS]
+    names.append("window")
+    vectors = read_vectors(path, names)
     try:
-        tones = {name: _scalar(name, vector) for name, vector in zip(names, vectors)}
+        tones = {key: _scalar(key, vector) for key, vector in zip(names, vectors)}
     except MeasurementError as error:
-        raise MeasurementError(f"blocker_tones.raw: {error}") from None
+        raise MeasurementError(f"{name}: {error}") from None
     window = tones["window"]
     if not (window >= 1 and window == int(window)):
-        raise MeasurementError(f"blocker_tones.raw: window of {window:g} periods is not "
-                               "a whole number")
+        raise MeasurementError(f"{name}: window of {window:g} periods is not a whole number")
 
-    readings = {}
-    for end in ("nom", "max"):
-        fc, first, second = (tones[f"{key}_{end}"] for key in ("fc", "first", "second"))
-        for key, tone, multiple in (("first", first, first_multiple),
-                                    ("second", second, second_multiple)):
+    for end in BLOCKER_ENDS:
+        fc = tones[f"fc_{end}"]
+        for key, multiple in (("first", first_multiple), ("second", second_multiple)):
+            tone = tones[f"{key}_{end}"]
             if not abs(tone / (multiple * fc) - 1.0) <= 1e-3:
-                raise MeasurementError(f"blocker_tones.raw: {key}_{end} is "
-                                       f"{tone / fc:.4g} times the cutoff, not {multiple:g}")
+                raise MeasurementError(f"{name}: {key}_{end} is {tone / fc:.4g} times the "
+                                       f"cutoff, not {multiple:g}")
+    return tones
 
-        levels = {}
-        for level in ("100", "200"):
-            name = f"blocker_{end}_{level}.raw"
-            time, vod, vin = read_vectors(os.path.join(folder, name), ["time", "vod", "vin"])
-            try:
-                levels[level] = spectrum.accept_im3_floor(spectrum.blocker_intermodulation(
-                    time, vod, vin, first, second, window))
-            except MeasurementError as error:
-                raise MeasurementError(f"{name}: {error}") from None
+
+def blocker_reading(path, tones, end):
+    """The two-blocker reading of one transient (time, vod and vin, the differential
+    input at the filter pins) at current END, its floor 20 dB under the product."""
+    time, vod, vin = read_vectors(path, ["time", "vod", "vin"])
+    try:
+        return spectrum.accept_im3_floor(spectrum.blocker_intermodulation(
+            time, vod, vin, tones[f"first_{end}"], tones[f"second_{end}"], tones["window"]))
+    except MeasurementError as error:
+        raise MeasurementError(f"{os.path.basename(path)}: {error}") from None
+
+
+def blocker_levels(folder, first_multiple=3.0, second_multiple=5.9):
+    """Two-blocker readings of a blocker bench run folder, at every current and level.
+
+    blocker_tones.raw is read by blocker_tones. blocker_END_LEVEL.raw, for LEVEL
+    100 and 200 (the deck's amp and twice it), are read by blocker_reading, and the
+    blocker of the second level must be twice that of the first. Returns the tones
+    and {END: {LEVEL: reading}}.
+    """
+    tones = blocker_tones(os.path.join(folder, "blocker_tones.raw"), first_multiple,
+                          second_multiple)
+    readings = {}
+    for end in BLOCKER_ENDS:
+        levels = {level: blocker_reading(os.path.join(folder, f"blocker_{end}_{level}.raw"),
+                                         tones, end)
+                  for level in ("100", "200")}
         ratio = levels["200"]["blocker"] / levels["100"]["blocker"]
         if not abs(ratio - 2.0) <= 0.05:
             raise MeasurementError(f"I_{end}: the blocker at 200 mVpp is {ratio:.3g} times "
@@ -133,17 +150,17 @@ def blocker_levels(folder, first_multiple=3.0, second_multiple=5.9):
 
 
 def blocker(options):
-    """Two-blocker IM3 at the nominal and highest tuning currents.
+    """Two-blocker IM3 at the lowest, nominal and highest tuning currents.
 
     im3 is the product at 2 f1 - f2 at the output against the first blocker at the
     input, read by blocker_levels. Each current's reading must rise 11 dB or more at
-    200 mVpp. im3_dbc is the worse current at 100 mVpp, and im3_floor_dbc the higher
-    floor of the two at that level.
+    200 mVpp. im3_dbc is the worst current at 100 mVpp, and im3_floor_dbc the highest
+    floor of the three at that level.
     """
     tones, levels = blocker_levels(os.environ.get("SIGNOFF_DIR", "."), options.first,
                                    options.second)
     readings, rises, floors = {}, {}, {}
-    for end in ("nom", "max"):
+    for end in BLOCKER_ENDS:
         try:
             rises[end] = spectrum.check_im3_rise(levels[end]["100"]["im3_dbc"],
                                                  levels[end]["200"]["im3_dbc"])
@@ -155,15 +172,12 @@ def blocker(options):
               f"{levels[end]['200']['im3_dbc']:.2f} dBc at 200 mVpp", file=sys.stderr)
 
     value, end = worst(readings, "max")
-    print(f"blocker: the larger product is at I_{end}", file=sys.stderr)
-    return [("im3_dbc", value),
-            ("im3_nom_dbc", readings["nom"]),
-            ("im3_max_dbc", readings["max"]),
-            ("im3_rise_nom_db", rises["nom"]),
-            ("im3_rise_max_db", rises["max"]),
-            ("im3_floor_dbc", worst(floors, "max")[0]),
-            ("fc_nom_khz", tones["fc_nom"] / 1e3),
-            ("fc_max_khz", tones["fc_max"] / 1e3)]
+    print(f"blocker: the largest product is at I_{end}", file=sys.stderr)
+    return ([("im3_dbc", value)]
+            + [(f"im3_{end}_dbc", readings[end]) for end in BLOCKER_ENDS]
+            + [(f"im3_rise_{end}_db", rises[end]) for end in BLOCKER_ENDS]
+            + [("im3_floor_dbc", worst(floors, "max")[0])]
+            + [(f"fc_{end}_khz", tones[f"fc_{end}"] / 1e3) for end in BLOCKER_ENDS])
 
 
 def function(options):
@@ -353,14 +367,14 @@ def cmloop(options):
 
 
 def margins_run(options):
-    """Smallest saturation margin (Vds - Vdsat) at both tuning ends.
+    """Smallest saturation margin (Vds - Vdsat) at the tuning ends and I_nom.
 
-    Files margins_min.txt and margins_max.txt hold ngspice's `show m : vds vdsat`
-    at the lowest and highest tuning current. The five tightest devices of each
-    end go to stderr.
+    Files margins_min.txt, margins_nom.txt and margins_max.txt hold ngspice's
+    `show m : vds vdsat` at the lowest, nominal and highest tuning current. The
+    five tightest devices of each current go to stderr.
     """
     figures = []
-    for end in ("min", "max"):
+    for end in ("min", "nom", "max"):
         devices = margins.read_show(_path(f"margins_{end}.txt"))
         tightest = margins.smallest_margins(devices)
         for margin, name in tightest:

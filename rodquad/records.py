@@ -154,7 +154,7 @@ BLOCKER_AMPLITUDES = (0.0125, 0.05)   # differential peak of each blocker, each 
 
 def transistor_blocker(folder, header, netlist, amplitude):
     """The blocker bench's readings of the transistors with blockers of amplitude and twice
-    that, at I_nom and I_max, with no rise required.
+    that, at I_min, I_nom and I_max, with no rise required.
 
     The bench itself withholds a reading that rises under 11 dB, and at the lowest levels
     the doublet's product may even fall, so the records keep the reading and its rise.

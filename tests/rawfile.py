@@ -38,3 +38,17 @@ def run_step(main, folder, monkeypatch, capsys, *argv):
     assert all(LINE.match(line) for line in lines), lines
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
     return code, figures, output.err
+
+
+def write_blocker_run(path, base, im3_dbc, amplitude=0.05, noise=0.0):
+    """A two-blocker transient with blockers of peak amplitude on bins 30 and 59 of base,
+    half a period of the base to settle and one to read, the product im3_dbc under the
+    lower blocker at the input and the upper product 20 dB over it."""
+    time = np.arange(int(1.5 * 59 * 60) + 1) / (59 * 60 * base)
+    vin = amplitude * (np.sin(2 * np.pi * 30 * base * time)
+                       + np.sin(2 * np.pi * 59 * base * time))
+    vod = amplitude * (10 ** (-38 / 20) * np.sin(2 * np.pi * 30 * base * time + 1.0)
+                       + 10 ** (im3_dbc / 20) * np.sin(2 * np.pi * base * time)
+                       + 10 ** ((im3_dbc + 20) / 20) * np.sin(2 * np.pi * 88 * base * time))
+    vod = vod + np.random.default_rng(8).normal(0, noise, time.size)
+    write_raw(path, "Transient Analysis", {"time": time, "vod": vod, "vin": vin})

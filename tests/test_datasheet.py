@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from rawfile import run_step, write_raw
+from rawfile import run_step, write_blocker_run, write_raw
 from rodquad import MeasurementError
 from rodquad.datasheet import (collect, common_mode_excursion, crossing_amplitude,
                                delay_figures, envelope, gain_at, integrated_noise, main,
@@ -299,6 +299,108 @@ def test_swing_unlisted_level_fails(tmp_path, monkeypatch, capsys):
     assert code != 0 and not figures and "swing_600.raw" in error
 
 
+# BLOCKER LEVEL
+LEVEL_CUTOFFS = {"min": 5221.7, "nom": 99867.3, "max": 1698914.0}
+LEVELS = (100, 112, 126, 141, 158, 178, 200)
+LAWS = {"min": (-47.0, 3.5), "nom": (-48.0, 3.5), "max": (-52.0, 2.7)}  # at 100 mVpp, dB/dB
+
+
+def law_level(im3_100, slope):
+    """Level in mVpp where im3_100 + slope (dB of level) reaches -40 dBc."""
+    return 100.0 * 10 ** ((-40.0 - im3_100) / (20.0 * slope))
+
+
+def write_levels(folder, laws=LAWS, levels=LEVELS, skip=(), source_scale=None):
+    """level_tones.raw and a run at each level, the product following a power law."""
+    vectors = {f"fc_{end}": fc for end, fc in LEVEL_CUTOFFS.items()}
+    for end, fc in LEVEL_CUTOFFS.items():
+        base = round(fc / 10)
+        vectors.update({f"first_{end}": 30.0 * base, f"second_{end}": 59.0 * base})
+        im3_100, slope = laws[end]
+        for level in levels:
+            name = f"level_{end}_{level}.raw"
+            if name in skip:
+                continue
+            peak = level * 0.5e-3 * (source_scale or {}).get(name, 1.0)
+            write_blocker_run(folder / name, base,
+                              im3_100 + slope * 20 * np.log10(level / 100), peak)
+    vectors["window"] = 1
+    write_raw(folder / "level_tones.raw", "unknown",
+              {name: np.array([value]) for name, value in vectors.items()})
+
+
+def level_run(folder, monkeypatch, capsys, levels=LEVELS):
+    return run(folder, monkeypatch, capsys, "blocker_level", "--levels",
+               ",".join(str(level) for level in levels))
+
+
+def test_blocker_level_of_power_laws(tmp_path, monkeypatch, capsys):
+    write_levels(tmp_path)
+    code, figures, error = level_run(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["level_min_mvpp"] == pytest.approx(law_level(-47.0, 3.5), rel=1e-3)
+    assert figures["level_nom_mvpp"] == pytest.approx(law_level(-48.0, 3.5), rel=1e-3)
+    assert figures["level_max_mvpp"] == pytest.approx(law_level(-52.0, 2.7), rel=1e-3)
+    assert figures["level_40dbc_mvpp"] == pytest.approx(125.9, abs=0.1)
+    assert figures["level_margin_db"] == pytest.approx(2.0, abs=0.01)
+    assert figures["rise_min_db"] == pytest.approx(3.5 * 6.02, abs=0.05)
+    assert figures["im3_max_112_dbc"] == pytest.approx(-52.0 + 2.7 * 20 * np.log10(1.12), abs=0.05)
+    assert "lowest level is at I_min" in error
+
+
+def test_blocker_level_stops_past_the_crossing(tmp_path, monkeypatch, capsys):
+    write_levels(tmp_path)
+    (tmp_path / "level_min_178.raw").write_text("garbled")
+    code, figures, _ = level_run(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert "im3_min_126_dbc" in figures and "im3_min_141_dbc" not in figures
+
+
+@pytest.mark.parametrize("order", [("min", "nom", "max"), ("min", "max", "nom"),
+                                   ("nom", "min", "max"), ("nom", "max", "min"),
+                                   ("max", "min", "nom"), ("max", "nom", "min")])
+def test_blocker_level_picks_the_lowest_in_any_order(tmp_path, monkeypatch, capsys, order):
+    laws = dict(zip(order, [(-46.0, 3.5), (-48.0, 3.0), (-52.0, 2.7)]))  # lowest level first
+    write_levels(tmp_path, laws)
+    code, figures, error = level_run(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["level_40dbc_mvpp"] == pytest.approx(law_level(-46.0, 3.5), rel=1e-3)
+    assert f"lowest level is at I_{order[0]}" in error
+
+
+def test_blocker_level_of_residue_fails(tmp_path, monkeypatch, capsys):
+    write_levels(tmp_path, dict(LAWS, nom=(-41.0, 1.5)))
+    code, figures, error = level_run(tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures
+    assert "I_nom" in error and "per doubling" in error
+
+
+def test_blocker_level_never_reached_fails(tmp_path, monkeypatch, capsys):
+    write_levels(tmp_path, dict(LAWS, max=(-60.0, 2.7)))
+    code, figures, error = level_run(tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures and "I_max" in error and "reaches" in error
+
+
+def test_blocker_level_source_of_another_level_fails(tmp_path, monkeypatch, capsys):
+    write_levels(tmp_path, source_scale={"level_nom_126.raw": 112 / 126})
+    code, figures, error = level_run(tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures and "level_nom_126.raw" in error and "not 126" in error
+
+
+@pytest.mark.parametrize("name", ["level_tones.raw", "level_max_141.raw"])
+def test_blocker_level_missing_file_fails(tmp_path, monkeypatch, capsys, name):
+    write_levels(tmp_path)
+    (tmp_path / name).unlink()
+    code, figures, error = level_run(tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures and name in error
+
+
+def test_blocker_level_unlisted_level_fails(tmp_path, monkeypatch, capsys):
+    write_levels(tmp_path, levels=LEVELS + (224,))
+    code, figures, error = level_run(tmp_path, monkeypatch, capsys)
+    assert code != 0 and not figures and "level_min_224.raw" in error
+
+
 # SUPPLY AND NOISE
 def test_supply_power_counts_the_tuning_current():
     time = np.linspace(0, 60e-6, 601)
@@ -342,6 +444,8 @@ def test_units_from_names():
     assert unit_of("hd3_800_dbc") == "dBc"
     assert unit_of("psrr_db") == "dB"
     assert unit_of("settle_us") == "us"
+    assert unit_of("level_40dbc_mvpp") == "mVpp"
+    assert unit_of("amp_40dbc_vpp") == "Vpp"
     with pytest.raises(MeasurementError, match="unit"):
         unit_of("q_2")
 

@@ -46,13 +46,27 @@ def test_garbled_value_fails(tmp_path):
         read_show(tmp_path / "bad.txt")
 
 
-def test_post_prints_both_ends_and_fails_on_missing(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("missing", ["margins_min.txt", "margins_nom.txt", "margins_max.txt"])
+def test_post_fails_on_a_missing_current(tmp_path, monkeypatch, capsys, missing):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     text = (CASES / "show_margins.txt").read_text()
-    (tmp_path / "margins_min.txt").write_text(text)
+    for name in ("margins_min.txt", "margins_nom.txt", "margins_max.txt"):
+        if name != missing:
+            (tmp_path / name).write_text(text)
     assert main(["margins"]) == 1
-    (tmp_path / "margins_max.txt").write_text(text.replace("0.435968", "0.635968"))
+    assert missing in capsys.readouterr().err
+
+
+def test_post_prints_every_current(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    text = (CASES / "show_margins.txt").read_text()
+    for name, vds in (("min", "0.435968"), ("nom", "0.035968"), ("max", "0.635968")):
+        (tmp_path / f"margins_{name}.txt").write_text(text.replace("0.435968", vds))
     assert main(["margins"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    output = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    assert list(figures) == ["margin_min_mv", "margin_nom_mv", "margin_max_mv"]
     assert float(figures["margin_min_mv"]) == pytest.approx((0.435968 - 0.0405377) * 1e3, abs=0.01)
+    assert float(figures["margin_nom_mv"]) == pytest.approx((0.035968 - 0.0405377) * 1e3, abs=0.01)
     assert float(figures["margin_max_mv"]) == pytest.approx((0.635968 - 0.0405377) * 1e3, abs=0.01)
+    assert "I_nom xdut.xbq2.xcm2.xm11 -4.6 mV" in output.err

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy import signal
 
-from rawfile import LINE, run_step, write_raw
+from rawfile import LINE, run_step, write_blocker_run, write_raw
 from rodquad.post import format_value, main
 
 ROOT = Path(__file__).parent.parent
@@ -104,25 +104,13 @@ def test_hd3_missing_file_fails(tmp_path, monkeypatch, capsys):
 
 
 # BLOCKER
-CUTOFFS = {"nom": 99867.3, "max": 1698914.0}
+CUTOFFS = {"min": 5221.7, "nom": 99867.3, "max": 1698914.0}
+READINGS = {"min": (-50.2, -31.0), "nom": (-54.5, -35.5), "max": (-51.0, -32.0)}
 
 
-def write_blocker_run(path, base, im3_dbc, amplitude=0.05, noise=0.0):
-    """Half a period of the base to settle and one to read, the product im3_dbc under the
-    lower blocker at the input and the upper product 20 dB over it."""
-    time = np.arange(int(1.5 * 59 * 60) + 1) / (59 * 60 * base)
-    vin = amplitude * (np.sin(2 * np.pi * 30 * base * time)
-                       + np.sin(2 * np.pi * 59 * base * time))
-    vod = amplitude * (10 ** (-38 / 20) * np.sin(2 * np.pi * 30 * base * time + 1.0)
-                       + 10 ** (im3_dbc / 20) * np.sin(2 * np.pi * base * time)
-                       + 10 ** ((im3_dbc + 20) / 20) * np.sin(2 * np.pi * 88 * base * time))
-    vod = vod + np.random.default_rng(8).normal(0, noise, time.size)
-    write_raw(path, "Transient Analysis", {"time": time, "vod": vod, "vin": vin})
-
-
-def write_blocker(folder, readings, window=1, noise=0.0, skip=()):
-    """blocker_tones.raw and the four runs, readings[end] = (im3 at 100 and at 200 mVpp)."""
-    vectors = {"fc_nom": CUTOFFS["nom"], "fc_max": CUTOFFS["max"]}
+def write_blocker(folder, readings=READINGS, window=1, noise=0.0, skip=()):
+    """blocker_tones.raw and the six runs, readings[end] = (im3 at 100 and at 200 mVpp)."""
+    vectors = {f"fc_{end}": fc for end, fc in CUTOFFS.items()}
     for end, fc in CUTOFFS.items():
         base = round(fc / 10)
         vectors.update({f"first_{end}": 30.0 * base, f"second_{end}": 59.0 * base})
@@ -136,30 +124,40 @@ def write_blocker(folder, readings, window=1, noise=0.0, skip=()):
 
 
 def test_blocker(tmp_path, monkeypatch, capsys):
-    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -36.0)})
+    write_blocker(tmp_path, {"min": (-52.5, -31.0), "nom": (-54.5, -35.5),
+                             "max": (-51.0, -36.0)})
     code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
     assert code == 0 and figures.pop("im3_floor_dbc") < -120
     assert figures == {"im3_dbc": pytest.approx(-51.0, abs=0.1),
+                       "im3_min_dbc": pytest.approx(-52.5, abs=0.1),
                        "im3_nom_dbc": pytest.approx(-54.5, abs=0.1),
                        "im3_max_dbc": pytest.approx(-51.0, abs=0.1),
+                       "im3_rise_min_db": pytest.approx(21.5, abs=0.1),
                        "im3_rise_nom_db": pytest.approx(19.0, abs=0.1),
                        "im3_rise_max_db": pytest.approx(15.0, abs=0.1),
+                       "fc_min_khz": pytest.approx(5.2217, abs=1e-4),
                        "fc_nom_khz": pytest.approx(99.867, abs=1e-3),
                        "fc_max_khz": pytest.approx(1698.9, abs=0.1)}
-    assert "larger product is at I_max" in error
+    assert "largest product is at I_max" in error
 
 
-def test_blocker_picks_the_worse_current_in_either_order(tmp_path, monkeypatch, capsys):
-    write_blocker(tmp_path, {"nom": (-47.0, -28.0), "max": (-52.0, -33.0)})
+@pytest.mark.parametrize("order", [("min", "nom", "max"), ("min", "max", "nom"),
+                                   ("nom", "min", "max"), ("nom", "max", "min"),
+                                   ("max", "min", "nom"), ("max", "nom", "min")])
+def test_blocker_picks_the_worst_of_three_currents_in_any_order(tmp_path, monkeypatch, capsys,
+                                                                order):
+    levels = (-47.1, -47.8, -52.0)  # worst first
+    write_blocker(tmp_path, {end: (level, level + 19.0) for end, level in zip(order, levels)})
     code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
     assert code == 0
-    assert figures["im3_dbc"] == pytest.approx(-47.0, abs=0.1)
-    assert "larger product is at I_nom" in error
+    assert figures["im3_dbc"] == pytest.approx(-47.1, abs=0.1)
+    assert figures[f"im3_{order[0]}_dbc"] == pytest.approx(-47.1, abs=0.1)
+    assert f"largest product is at I_{order[0]}" in error
 
 
-@pytest.mark.parametrize("end", ["nom", "max"])
+@pytest.mark.parametrize("end", ["min", "nom", "max"])
 def test_blocker_rise_under_11_db_fails(tmp_path, monkeypatch, capsys, end):
-    readings = {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)}
+    readings = dict(READINGS)
     readings[end] = (readings[end][0], readings[end][0] + 10.5)
     write_blocker(tmp_path, readings)
     code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
@@ -168,39 +166,53 @@ def test_blocker_rise_under_11_db_fails(tmp_path, monkeypatch, capsys, end):
 
 
 def test_blocker_high_floor_fails(tmp_path, monkeypatch, capsys):
-    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)}, noise=5e-4)
+    write_blocker(tmp_path, noise=5e-4)
     code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
     assert code != 0 and not figures and "floor" in error
 
 
 def test_blocker_level_not_doubled_fails(tmp_path, monkeypatch, capsys):
-    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)})
+    write_blocker(tmp_path)
     base = round(CUTOFFS["max"] / 10)
     write_blocker_run(tmp_path / "blocker_max_200.raw", base, -32.0, amplitude=0.2)
     code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
     assert code != 0 and not figures and "not 2" in error
 
 
-@pytest.mark.parametrize("name", ["blocker_tones.raw", "blocker_nom_100.raw",
-                                  "blocker_max_200.raw"])
+@pytest.mark.parametrize("name", ["blocker_tones.raw", "blocker_min_200.raw",
+                                  "blocker_nom_100.raw", "blocker_max_200.raw"])
 def test_blocker_missing_file_fails(tmp_path, monkeypatch, capsys, name):
-    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)})
+    write_blocker(tmp_path)
     (tmp_path / name).unlink()
     code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
     assert code != 0 and not figures and name in error
 
 
-@pytest.mark.parametrize("name", ["blocker_tones.raw", "blocker_max_100.raw"])
+@pytest.mark.parametrize("name", ["blocker_tones.raw", "blocker_min_100.raw",
+                                  "blocker_max_100.raw"])
 def test_blocker_garbled_file_fails(tmp_path, monkeypatch, capsys, name):
-    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)})
+    write_blocker(tmp_path)
     data = (tmp_path / name).read_bytes()
     (tmp_path / name).write_bytes(data[:len(data) - 12])
     code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
     assert code != 0 and not figures and name in error and "truncated" in error
 
 
+def test_blocker_tones_without_the_lowest_current_fail(tmp_path, monkeypatch, capsys):
+    write_blocker(tmp_path)
+    tones = {name: np.array([value]) for name, value in
+             (("fc_nom", CUTOFFS["nom"]), ("fc_max", CUTOFFS["max"]),
+              ("first_nom", 30.0 * round(CUTOFFS["nom"] / 10)),
+              ("second_nom", 59.0 * round(CUTOFFS["nom"] / 10)),
+              ("first_max", 30.0 * round(CUTOFFS["max"] / 10)),
+              ("second_max", 59.0 * round(CUTOFFS["max"] / 10)), ("window", 1))}
+    write_raw(tmp_path / "blocker_tones.raw", "unknown", tones)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
+    assert code != 0 and not figures and "fc_min" in error
+
+
 def test_blocker_missing_input_vector_fails(tmp_path, monkeypatch, capsys):
-    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)})
+    write_blocker(tmp_path)
     time = np.linspace(0, 1.5 / 9987, 2000)
     write_raw(tmp_path / "blocker_nom_200.raw", "Transient Analysis",
               {"time": time, "vod": np.sin(2 * np.pi * 9987 * time)})
@@ -209,13 +221,13 @@ def test_blocker_missing_input_vector_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_blocker_window_longer_than_run_fails(tmp_path, monkeypatch, capsys):
-    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)}, window=2)
+    write_blocker(tmp_path, window=2)
     code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker")
     assert code != 0 and not figures and "shorter" in error
 
 
 def test_blocker_tones_off_the_cutoff_fail(tmp_path, monkeypatch, capsys):
-    write_blocker(tmp_path, {"nom": (-54.5, -35.5), "max": (-51.0, -32.0)})
+    write_blocker(tmp_path)
     code, figures, error = run(tmp_path, monkeypatch, capsys, "blocker", "--first", "2.5")
     assert code != 0 and not figures and "times the cutoff" in error
 
