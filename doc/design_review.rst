@@ -8,7 +8,8 @@ case C1. Cases C2 to C4 and findings S1 and S5 came with the crossings and the d
 biquad 2, and findings S2, S3, S4 and S6 with the model. A review of the built filter in a
 receiver's conditions added P1 (the input common mode), and a reading of the plan for it
 added B3, B4, B5 and T5. The same review found P2 (out-of-band blockers), and the reading
-of its plan added B1 and B2. Each entry names the row or run that covers it.
+of its plan added B1 and B2. A review of the blocker landing added K3 and K4. Each entry
+names the row or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,7 @@ of its plan added B1 and B2. Each entry names the row or run that covers it.
        voltage of 0.25 V or less at ss, -20 C, 1.62 V, which puts it near an inversion
        coefficient of 1 at I_nom. I_max is 15 I_nom.
      - Rows tune_low and tune_high at every corner, and ``make margins`` (smallest
-       Vds - Vdsat of every device at I_min and I_max, each corner)
+       Vds - Vdsat of every device at I_min, I_nom and I_max, each corner)
    * - R2
      - At ss, -20 C, 1.62 V and I_max the VBP diode in rq_bias leaves about 0.23 V for the
        NMOS that feeds it, too little for a cascoded feeder.
@@ -194,7 +195,8 @@ of its plan added B1 and B2. Each entry names the row or run that covers it.
        shift of the load node was not needed.
      - ``make margins`` at 0.9 V and +-100 mV: the CMFB pairs keep 99.9 mV of Vds - Vdsat at
        +100 mV, ss_cold and I_max (3.8 mV before), and the smallest margin at I_max is
-       25.5 mV (VBN diode halves, -100 mV, ss_cold). Rows cm_range, cm_pm_low and cm_pm_high.
+       0.5 mV (VBN diode halves, -100 mV, ss_cold, 25.5 mV before the tail copies were
+       narrowed in K4). Rows cm_range, cm_pm_low and cm_pm_high.
    * - B4
      - Headroom is worst at I_max, so a range read at I_nom alone misses the case, and the
        tail copies in rq_bias, gated by VCM, no longer match OTA tails that sit at the input
@@ -236,11 +238,13 @@ of its plan added B1 and B2. Each entry names the row or run that covers it.
        doublets of W ratio 4 (unit devices W 4 L 2), with tails, folding sources and
        output branch scaled for the same Gm and the wider current range. The other three
        stay rq_ota.
-     - Row blocker at every corner (at most -40 dBc, worse of I_nom and I_max): -51.8,
-       -47.8 and -56.5 dBc at tt, ss_cold and ff_hot, against -30.7, -27.7 and -34.2 dBc
-       with rq_ota in that place (the same bench, read without its rise check). The aim of
-       -50 dBc is missed at ss_cold (failure log, three attempts). ``make blocker-mismatch``
-       (five samples at tt): -51.1 to -54.3 dBc.
+     - Row blocker at every corner (at most -40 dBc, worse of I_nom and I_max in the closing
+       ``signoff run``): -51.8, -47.8 and -56.5 dBc at tt, ss_cold and ff_hot, against -30.7,
+       -27.7 and -34.2 dBc with rq_ota in that place (the same bench, read without its rise
+       check). With I_min added (K3) and the copies narrowed (K4), -51.7, -45.8 and
+       -56.4 dBc. The aim of -50 dBc is missed at ss_cold (failure log, three attempts).
+       ``make blocker-mismatch`` (five samples at tt, I_nom and I_max, copies at W 16):
+       -51.1 to -54.3 dBc.
    * - B1
      - With the cubic cancelled the two-blocker product is mostly fifth order and rises
        about 19 dB for blockers 6 dB higher, so a bench that asks for a 12 dB rise never
@@ -249,8 +253,9 @@ of its plan added B1 and B2. Each entry names the row or run that covers it.
      - The blocker bench asks for a rise of 11 dB or more at 200 mVpp and prints both rises.
        Its floor, from the bins that hold no product up to order 9, must lie 20 dB under
        the reading.
-     - Row blocker: rises of 23.7 and 16.4 dB (I_nom, I_max) at tt, 21.1 and 16.2 dB at
-       ss_cold, 27.9 and 16.9 dB at ff_hot, floors at -135, -127 and -132 dBc. Once, outside
+     - Row blocker: rises of 25.9, 23.4 and 16.4 dB (I_min, I_nom, I_max) at tt, 21.4, 21.1
+       and 16.3 dB at ss_cold, 26.6, 35.5 and 16.9 dB at ff_hot, floors at -139, -133 and
+       -131 dBc (``signoff sim`` of 2026-12-24). Once, outside
        CI at tt, a halved step moved the reading 0.005 dB and three times the settling
        under 0.001 dB. A triplet tried for the -50 dBc aim rose only 5.3 dB at tt and I_max
        and was withheld (failure log).
@@ -268,3 +273,31 @@ of its plan added B1 and B2. Each entry names the row or run that covers it.
        under -200 dBc and rises of 12.22, 12.28 and 11.98 dB, and ``make step`` moves each
        reading by under 0.01 dB at T/4000. The model's two-blocker IM3 at I_nom is within
        0.9 dB of the blocker bench at every corner.
+   * - K3
+     - The blocker bench ran I_nom and I_max alone. At ss_cold I_min reads -47.03 dBc against
+       the printed -47.8 dBc, and 127 mVpp a blocker at I_nom already gives -40 dBc, about
+       2.1 dB of level over the row's 100 mVpp.
+     - medium
+     - The blocker bench runs I_min, I_nom and I_max and prints the worst, with the floor and
+       rise checks at each current. A datasheet step (blocker_level) sweeps each current from
+       100 to 251 mVpp a blocker in 1 dB steps and interpolates the level that gives -40 dBc,
+       the lowest of the three. The aim of 3 dB of level at ss_cold is not reached, and the
+       wide transconductor was left as it is.
+     - Row blocker: -51.7, -45.8 and -56.4 dBc at tt, ss_cold and ff_hot, at I_max, I_min and
+       I_max (``signoff sim`` of 2026-12-24). Blocker level for -40 dBc from the datasheet
+       step: 138.6, 116.8 and 158.9 mVpp a blocker at tt, ss_cold and ff_hot, each at I_min,
+       which is 2.8, 1.3 and 4.0 dB over 100 mVpp.
+   * - K4
+     - The tail copies XM25 to XM28 of rq_bias sat in triode at I_nom at ff_hot and 0.9 V
+       (Vds - Vdsat -22.4 mV), the condition of the hd3 and model rows, and ``make margins``
+       printed I_min and I_max alone.
+     - medium
+     - ``make margins`` prints I_nom too. The copies are W 8, half a pair device, which keeps
+       the VBN diode halves saturated at I_max, 0.8 V and ss_cold (0.5 mV). No size keeps the
+       copies saturated at I_nom at ff_hot without taking the diode halves out of saturation
+       there: W 6 holds them at +3.1 mV at 0.9 V, with the diode halves at -12.9 mV and
+       cm_range 100 mV at ss_cold, and no size tried reaches 1.0 V (failure log, five
+       attempts).
+     - ``make margins`` at I_nom: copies at -5.9 mV at ff_hot and 0.9 V and -49.2 mV at 1.0 V,
+       the copies elsewhere at 36.4 mV or more, every other device at 74.3 mV or more. hd3 bench at ff_hot -94.20 dBc (-90.53 dBc with
+       W 16), -105.60 and -105.33 dBc at tt and ss_cold. cm_range 150 mV at every corner.

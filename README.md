@@ -34,24 +34,28 @@ run that `.ci/run` makes), at the closing commit of 2026-12-23. Biquad 2 is simu
 its extracted layout (capacitance only) in every bench, and the rest of the filter from the
 schematic with estimated wire loads. signoff labels such a mixed run "schematic" in its
 tables. The corner columns are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, passives high)
-and ff_hot (ff, 1.98 V, 85 C, passives low).
+and ff_hot (ff, 1.98 V, 85 C, passives low). The rows cutoff, tune, hd3 and startup, and
+cm_range and blocker further down, were run again on 2026-12-24 after the tail copies of
+rq_bias were narrowed to W 8 and the blocker bench gained I_min, with
+`signoff sim signoff/rodquad.toml hd3 cmin startup cutoff tune blocker --corner tt,ss_cold,ff_hot`
+on the same netlists, and give that run's figures. The other rows were not run again.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function (500 kHz tone under the 10 kHz tone) | at least 40 dB | 72.3 dB | 69.4 dB | 77.2 dB |
-| cutoff at I_nom = 145 nA | 85 to 115 kHz | 99.95 kHz | | |
-| tune_low, cutoff at I_nom/20 | at most 10 kHz | 5.22 kHz | 5.21 kHz | 5.21 kHz |
-| tune_high, cutoff at 20 I_nom | at least 1000 kHz | 1699 kHz | 1685 kHz | 1680 kHz |
-| tune_gain_max, both ends | at most 1 dB | -0.001 dB | -0.004 dB | 0.009 dB |
+| cutoff at I_nom = 145 nA | 85 to 115 kHz | 100.1 kHz | | |
+| tune_low, cutoff at I_nom/20 | at most 10 kHz | 5.22 kHz | 5.22 kHz | 5.21 kHz |
+| tune_high, cutoff at 20 I_nom | at least 1000 kHz | 1703 kHz | 1690 kHz | 1683 kHz |
+| tune_gain_max, both ends | at most 1 dB | 0.0005 dB | -0.002 dB | 0.010 dB |
 | tune_gain_min, both ends | at least -1 dB | -0.41 dB | -0.44 dB | -0.35 dB |
 | tune_stop, gain at twice the cutoff | at most -20 dB | -23.6 dB | -23.4 dB | -23.8 dB |
-| hd3, 100 mVpp at 10 kHz, 100 kHz cutoff | at most -40 dBc | -103.5 dBc | -105.6 dBc | -90.5 dBc |
+| hd3, 100 mVpp at 10 kHz, 100 kHz cutoff | at most -40 dBc | -105.6 dBc | -105.3 dBc | -94.2 dBc |
 | noise, 100 Hz to 1 MHz, estimated from .noise | at most 500 uVrms | 262 uVrms | 226 uVrms | 304 uVrms |
 | noise_stretch | at most 300 uVrms (stretch) | 262 uVrms | | |
 | offset, sigma of 30 mismatch samples | at most 8 mV | 3.73 mV | | |
 | cm_pm_low, CM loop phase margin at I_min | at least 55 deg | 79.5 deg | 80.2 deg | 78.1 deg |
 | cm_pm_high, CM loop phase margin at I_max | at least 55 deg | 66.3 deg | 67.9 deg | 65.1 deg |
-| startup, CM error after a supply ramp | at most 20 mV | 1.6 mV | 2.6 mV | 8.1 mV |
+| startup, CM error after a supply ramp | at most 20 mV | 2.1 mV | 5.3 mV | 8.5 mV |
 | power at 100 kHz cutoff, 1.8 V | at most 7 uW | 5.83 uW | | |
 | model_agreement, model HD3 against the transistors (model) | at most 3 dB | 3.54 dB, missed | 6.06 dB, missed | 0.70 dB |
 | model_hd3_200, 200 mVpp at 10 kHz (model) | at most -40 dBc (stretch) | -87.9 dBc | -87.4 dBc | -77.8 dBc |
@@ -60,7 +64,10 @@ Every row above comes from the transistors except the two marked model, which co
 Python model with the OTAs characterised at the same corner. model_agreement is missed at tt
 and ss_cold, and it stands in `signoff/pending`. Once the doublet cancels most of its cubic,
 the in-band HD3 sits near -104 dBc, where a 2f ripple on VBN that the model does not carry
-sets the difference. Its three attempts are in the [failure log](doc/failures.md). The startup row reads each OTA
+sets the difference. Its three attempts are in the [failure log](doc/failures.md). With the
+narrowed tail copies the model bench at ff_hot reads 1.38 dB (transistors -94.20 dBc, model
+-92.83 dBc, `signoff sim signoff/rodquad.toml model --corner ff_hot` on 2026-12-24), and it
+was not run again at tt and ss_cold. The startup row reads each OTA
 output against its own biquad's input common mode, with the input held at 0.9 V and with a
 driving stage that ramps up with the supply and settles at half of it, and gives the worse
 case. The [datasheet](doc/datasheet.md) gives every figure with its condition and source, and
@@ -72,11 +79,11 @@ The project adds rows of its own. Three hold the filter where a receiver drives 
 |---|---|---|---|---|
 | cm_range, input common-mode offset from 0.9 V with the cutoff within 3% and the passband and stop figures held, worse of I_nom and I_max | at least 100 mV | 150 mV | 150 mV | 150 mV |
 | cmrr, 1 kHz at I_nom, worst of 30 mismatch samples | at least 50 dB | 56.2 dB (median 65.1 dB) | | |
-| blocker, two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff, product at 2 f1 - f2 against one blocker at the input, worse of I_nom and I_max | at most -40 dBc | -51.8 dBc | -47.8 dBc | -56.5 dBc |
+| blocker, two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff, product at 2 f1 - f2 against one blocker at the input, worst of I_min, I_nom and I_max | at most -40 dBc | -51.7 dBc | -45.8 dBc | -56.4 dBc |
 
 The cmin bench steps the input common mode from 150 mV under 0.9 V to 150 mV over it in
 25 mV steps, so 150 mV is the whole sweep. Within +-100 mV the cutoff moves by at most
--1.04%, -0.86% and +1.19% at I_nom and +0.69%, +0.52% and -0.89% at I_max, at tt, ss_cold
+-1.03%, -0.79% and +1.12% at I_nom and +0.59%, +0.95% and +0.64% at I_max, at tt, ss_cold
 and ff_hot. We aim for 1%, which the tt and ff_hot figures at I_nom miss slightly.
 
 Five more rows run on fixed-seed mismatch samples at tt, and each sample must hold.
@@ -103,8 +110,8 @@ LVS. Its area is 56,355 um^2. The bq2_f0 row (biquad 2 alone, extracted, at I_no
 
 The picture is generated from the built GDS by `make layout-png` (layout/png.py). The
 cutoff bench also prints the natural frequency and Q of each biquad. At tt they are
-100.2 kHz and 0.541 for biquad 1 and 99.5 kHz and 1.309 for biquad 2, against a Q of 0.541
-and 1.307 for the Butterworth response.
+100.3 kHz and 0.541 for biquad 1 and 99.6 kHz and 1.310 for biquad 2 (the run of 2026-12-24),
+against a Q of 0.541 and 1.307 for the Butterworth response.
 
 `.ci/run` on a clean clone took 687 s on 8 cores for that run (344 extractor tests, both
 configurations, their faults). signoff/rq_bq2.toml ends
@@ -146,37 +153,62 @@ row says otherwise (the rq_ota column is the closing run of the design before th
 | Output offset sigma, 30 samples at tt | 2.60 mV | 3.73 mV | offset bench (the added devices change every draw) |
 | Gate area of the transconductor | 737 um^2 | 1148 um^2 | sum of W L in the two netlists (not drawn) |
 
-The aim of -50 dBc at every corner is missed at ss_cold by 2.2 dB. At -20 C each pair sees
-about 0.42 of 2 n U_T per blocker, where an ideal doublet of ratio 4 gives -48.7 dBc, so the
-product there is the doublet's own fifth-order term. A triplet read -61.9 dBc at ss_cold but
-sat near a null of its higher terms at tt and ff_hot, where the bench withholds a reading
-that does not rise 11 dB at 200 mVpp. The attempts are in the [failure log](doc/failures.md).
-The doublet's cancellation depends on matching, and `make blocker-mismatch` reads five
-fixed-seed samples at tt: -51.1 to -54.3 dBc, every one limited at I_max.
+The blocker bench now runs I_min, I_nom and I_max and prints the worst. With the tail copies
+of rq_bias at W 8 (Checks outside CI) it reads -51.7, -45.8 and -56.4 dBc at tt, ss_cold and
+ff_hot, limited at I_max, I_min and I_max (the run of 2026-12-24). At ss_cold I_min reads
+-47.0 dBc with the copies at W 16, so the narrower copies cost 1.3 dB there. The aim of
+-50 dBc at every corner is missed at ss_cold by 4.2 dB. At -20 C each pair sees about 0.42 of
+2 n U_T per blocker, where an ideal doublet of ratio 4 gives -48.7 dBc, so at I_nom and I_max
+(-47.8 and -48.0 dBc) the product is the doublet's own fifth-order term. At I_min it lies
+2 dB higher and moves with the width of the tail copies, so the VBN path adds to it there,
+which was not separated by a run. A triplet read -61.9 dBc at ss_cold but sat near a null of
+its higher terms at tt and ff_hot, where the bench withholds a reading that does not rise
+11 dB at 200 mVpp. The attempts are in the [failure log](doc/failures.md). The doublet's
+cancellation depends on matching, and `make blocker-mismatch` reads five fixed-seed samples
+at tt: -51.1 to -54.3 dBc, every one limited at I_max (copies at W 16, I_nom and I_max alone).
+
+The product rises 2.7 to 4.6 dB for each dB of blocker level, so its margin in dBc is a smaller
+margin of level. The datasheet's blocker_level step sweeps each tuning current from 100 to
+251 mVpp a blocker in 1 dB steps and interpolates the level at which the product reaches
+-40 dBc. The lowest of the three currents, I_min at every corner, is 138.6, 116.8 and
+158.9 mVpp at tt, ss_cold and ff_hot, which is 2.8, 1.3 and 4.0 dB over the row's 100 mVpp.
+We aim for 3 dB at ss_cold, which the doublet does not give (1.5 dB with the copies at
+W 16).
 
 ## Checks outside CI
 
-These make targets were run once on 2026-12-23 on the design above.
+`make margins` and `make step` ran on 2026-12-24 on the design above, and
+`make blocker-mismatch` on 2026-12-23, with the tail copies at W 16 and the blocker bench at
+I_nom and I_max alone.
 
 | Target | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `make margins`, smallest Vds - Vdsat at I_max, input common mode 0.9 V | 80.3 mV | 47.8 mV | 100.7 mV |
-| `make margins`, the same at 0.8 V | 34.1 mV | 13.4 mV | 55.8 mV |
-| `make margins`, the same at 1.0 V | 79.7 mV | 47.8 mV | 100.1 mV |
-| `make margins`, smallest at I_min, all devices, 0.9 V | -40.6 mV | 25.8 mV | -77.1 mV |
-| `make margins`, smallest at I_min without the four VBN drain copies, 0.8 to 1.0 V | 44.2 mV | 40.1 mV | 49.0 mV |
-| `make step`, hd3 at T/2000 and T/4000 | -103.52 and -103.52 dBc | -105.60 and -105.60 dBc | -90.533 and -90.533 dBc |
+| `make margins`, smallest Vds - Vdsat at I_max, input common mode 0.9 V | 80.6 mV | 47.8 mV | 100.9 mV |
+| `make margins`, the same at 0.8 V | 18.9 mV | 0.5 mV | 36.9 mV |
+| `make margins`, the same at 1.0 V | 79.8 mV | 47.8 mV | 100.2 mV |
+| `make margins`, smallest at I_nom, 0.9 V | 78.9 mV | 74.9 mV | -5.9 mV |
+| `make margins`, the same at 0.8 V | 78.3 mV | 75.5 mV | 70.5 mV |
+| `make margins`, the same at 1.0 V | 36.4 mV | 74.3 mV | -49.2 mV |
+| `make margins`, smallest at I_min, all devices, 0.9 V | -38.8 mV | 40.8 mV | -76.9 mV |
+| `make margins`, smallest at I_min without the four VBN drain copies, 0.8 to 1.0 V | 44.3 mV | 40.2 mV | 49.1 mV |
+| `make step`, hd3 at T/2000 and T/4000 | -105.60 and -105.61 dBc | -105.33 and -105.33 dBc | -94.204 and -94.204 dBc |
 | `make blocker-mismatch`, two-blocker IM3 of five samples | -51.1 to -54.3 dBc | | |
 
-At I_max and 0.8 V the tightest devices are the tails of rq_ota_wide, whose doublets carry
-0.78 I_t through one to four W 4 units a half and so sit lower than rq_ota's pairs (13.4 mV
-at ss_cold, against 25.5 mV for the VBN diode halves before). At 0.9 V the tightest at I_max
-are its five folding sources a side (61.6 mV at ss_cold), and at I_min its sinks. At 1.0 V the CMFB pairs keep 99.9 mV at ss_cold, against 3.8 mV with the first CMFB
-loads (failure log). At I_min the OTA tail node sits above VBN, so the four devices in rq_bias
-that hold the VBN diode drains at the tail voltage (XM25 to XM28) fall into triode there
-(down to -134.7 mV at ff_hot and 1.0 V). They only give up their correction of the tail
-current at that end. The reason for them is in the failure log. `make margins` runs the
-schematic of biquad 2, because device names survive only there.
+At I_max and 0.8 V the tightest devices are the VBN diode halves in rq_bias (XM13 to XM20),
+whose drains the tail copies hold about n U_T ln 2 under the OTA tails (0.5 mV at ss_cold),
+and then the tails of rq_ota_wide, whose doublets carry 0.78 I_t through one to four W 4
+units a half and so sit lower than rq_ota's pairs (7.8 mV at ss_cold). At 0.9 V the
+tightest at I_max is the VBPC feeder XM21 of rq_bias (47.8 mV at ss_cold), then the five
+folding sources a side of rq_ota_wide (61.8 mV), and at I_min its sinks. At 1.0 V the CMFB
+pairs keep 99.8 mV at ss_cold, against 3.8 mV with the first CMFB loads (failure log). The
+four devices in rq_bias that hold the VBN diode drains near the tail voltage (XM25 to XM28)
+fall into triode wherever the OTA tail node sits above VBN: at I_min (down to -134.6 mV at
+ff_hot and 1.0 V), and at I_nom at ff_hot from 0.9 V up (-5.9 and -49.2 mV). They only give
+up their correction of the tail current there, at the cost of a 2f ripple on VBN that sets
+the hd3 reading at ff_hot. No size of the copies keeps them saturated there without taking
+the diode halves out of saturation at I_max and 0.8 V (failure log). Every other device at
+I_nom keeps 74.3 mV or more. `make margins` runs the schematic of biquad 2, because device
+names survive only there.
 
 `make records` runs the model bench at the three corners and the OTA offset bench on 30
 samples, then the model's HD3 against amplitude and tone frequency at I_min, I_nom and I_max,
@@ -187,8 +219,10 @@ tt and ss_cold, each with the model beside it. It also runs the cutoff, hd3 and 
 on the transistors at tt and ss_cold with the input common mode at 0.8, 0.9 and 1.0 V.
 `make datasheet` runs it, then the transistor figures of the datasheet at tt and ss_cold
 (PSRR, CMRR, group delay, settling after a tuning step, the input for -40 dBc HD3, the
-response and noise density) and the plots. Both ran once on 2026-12-23 on the design above, the datasheet as its
-steps one by one, and their figures are in the datasheet.
+response and noise density), the blocker level for a -40 dBc product at every corner, and
+the plots. Both ran once on 2026-12-23 with the tail copies at W 16, the datasheet as its
+steps one by one, and their figures are in the datasheet. The blocker-level step ran alone on
+2026-12-24 on the design above, and `make datasheet` as a whole was not run again.
 
 Three record points are listed misses. The ss_cold point at 50 kHz rises 12.70 dB at twice
 the amplitude, outside 12.0 +- 0.5 dB, so it is not taken as a third-order reading. The hd3
@@ -225,7 +259,7 @@ and cmrr benches were not run at the crossings. We aim for
 make sim        # the whole filter at tt: cutoff, two-tone function and HD3, as a table
 make layout     # biquad 2 drawn by Magic into build/layout/rq_bq2.gds
 make test       # extractor tests, then `signoff run` on both configurations
-make margins    # smallest Vds - Vdsat at both tuning ends, each corner, input CM 0.8 to 1.0 V
+make margins    # smallest Vds - Vdsat at I_min, I_nom and I_max, each corner, input CM 0.8 to 1.0 V
 make step       # hd3 at T/2000 and T/4000, each corner
 make crossings  # the shortest benches at nine crossings of corner, supply and passives
 make layout-png # doc/rq_bq2_layout.png from the built GDS

@@ -60,21 +60,31 @@ otherwise, and a figure from `make datasheet` names its other corner. The source
 - **mismatch**: `make blocker-mismatch`, run once on 2026-12-23, five fixed-seed samples at tt.
 - **crossings**: `make crossings`, run once on 2026-12-23 at nine crossings of process, supply,
   temperature and passives.
+- **sim**: `signoff sim signoff/rodquad.toml hd3 cmin startup cutoff tune blocker --corner
+  tt,ss_cold,ff_hot`, run once on 2026-12-24 after the tail copies of rq_bias were narrowed
+  from W 16 to W 8 and the blocker bench gained I_min. Its figures replace the CI figures of
+  those rows.
+- **level**: the blocker_level step of `make datasheet`, run once on 2026-12-24 on the same
+  netlists at tt, ss_cold and ff_hot.
+
+The CI, datasheet, records, mismatch and crossings runs had the tail copies at W 16 and were
+not run again.
 
 | Parameter | Condition | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| Cutoff (-3 dB) | I_nom | 99.95 kHz | | 85 to 115 kHz | CI |
-| Cutoff at I_min | I_nom/20 | 5.22 kHz | 5.22 kHz, 6.86 kHz over the crossings | at most 10 kHz | CI, crossings |
-| Cutoff at I_max | 20 I_nom | 1699 kHz | 1680 kHz, 1301 kHz over the crossings | at least 1000 kHz | CI, crossings |
-| Highest gain | both tuning ends | -0.001 dB | 0.009 dB | at most 1 dB | CI |
-| Lowest gain to half the cutoff | both tuning ends | -0.41 dB | -0.44 dB | at least -1 dB | CI |
-| Gain at twice the cutoff | both tuning ends | -23.6 dB | -23.4 dB | at most -20 dB | CI |
+| Cutoff (-3 dB) | I_nom | 100.1 kHz | | 85 to 115 kHz | sim |
+| Cutoff at I_min | I_nom/20 | 5.22 kHz | 5.22 kHz, 6.86 kHz over the crossings | at most 10 kHz | sim, crossings |
+| Cutoff at I_max | 20 I_nom | 1703 kHz | 1683 kHz, 1301 kHz over the crossings | at least 1000 kHz | sim, crossings |
+| Highest gain | both tuning ends | 0.0005 dB | 0.010 dB | at most 1 dB | sim |
+| Lowest gain to half the cutoff | both tuning ends | -0.41 dB | -0.44 dB | at least -1 dB | sim |
+| Gain at twice the cutoff | both tuning ends | -23.6 dB | -23.4 dB | at most -20 dB | sim |
 | 500 kHz tone under a 10 kHz tone | 50 mVpp each, I_nom | 72.3 dB | 69.4 dB, 68.4 dB over 10 mismatch samples | at least 40 dB | CI |
-| HD3 | 100 mVpp at 10 kHz, 100 kHz cutoff | -103.5 dBc | -90.5 dBc (ff_hot) | at most -40 dBc | CI |
+| HD3 | 100 mVpp at 10 kHz, 100 kHz cutoff | -105.6 dBc | -94.2 dBc (ff_hot) | at most -40 dBc | sim |
 | HD3, model | 200 mVpp at 10 kHz, 100 kHz cutoff | -87.9 dBc | -77.8 dBc (ff_hot) | at most -40 dBc (stretch) | CI, model |
 | Model HD3 against the transistors | 100 mVpp at 10 kHz | 3.54 dB | 6.06 dB (ss_cold) | at most 3 dB, not met, pending | CI, model |
-| Two-blocker IM3 | two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff, product at 2 f1 - f2 against one blocker at the input, worse of I_nom and I_max | -51.8 dBc | -47.8 dBc (ss_cold) | at most -40 dBc | CI |
-| Two-blocker IM3, mismatch | the same, five samples at tt | | -51.1 dBc | | mismatch |
+| Two-blocker IM3 | two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff, product at 2 f1 - f2 against one blocker at the input, worst of I_min, I_nom and I_max | -51.7 dBc | -45.8 dBc (ss_cold, I_min) | at most -40 dBc | sim |
+| Blocker level for -40 dBc | the same blockers, level of each for a -40 dBc product, lowest of I_min, I_nom and I_max | 138.6 mVpp | 116.8 mVpp (ss_cold, I_min), 158.9 mVpp at ff_hot | | level |
+| Two-blocker IM3, mismatch | the same at I_nom and I_max, five samples at tt | | -51.1 dBc | | mismatch |
 | Input for -40 dBc HD3 | 10 kHz, 100 kHz cutoff | 1.52 Vpp | 1.35 Vpp (ss_cold) | | datasheet |
 | In-band IM3, model | two tones of 100 mVpp each at 10 and 12 kHz, 100 kHz cutoff | -93.6 dBc | -87.5 dBc (ff_hot) | | records, model |
 | Output noise | 100 Hz to 1 MHz, I_nom, from .noise | 261 uVrms | 304 uVrms | at most 500 uVrms (stretch 300 at tt) | CI |
@@ -82,14 +92,14 @@ otherwise, and a figure from `make datasheet` names its other corner. The source
 | Output offset, sigma | 30 mismatch samples | 3.73 mV | | at most 8 mV | CI |
 | OTA input offset, sigma | 30 mismatch samples, transconductor 2 connection | 2.42 mV | | | CI |
 | Common-mode error at the outputs, against each biquad's input | 30 mismatch samples | | 10.9 mV | at most 20 mV | CI |
-| Input common-mode range | cutoff within 3% of its value at 0.9 V, passband and stop held, I_nom and I_max | +-150 mV | +-150 mV | at least +-100 mV | CI |
-| Cutoff shift | input common mode 0.8 to 1.0 V, I_nom | -1.04% | +1.19% (ff_hot) | within 3% | CI |
-| Cutoff shift | input common mode 0.8 to 1.0 V, I_max | +0.69% | -0.89% (ff_hot) | within 3% | CI |
+| Input common-mode range | cutoff within 3% of its value at 0.9 V, passband and stop held, I_nom and I_max | +-150 mV | +-150 mV | at least +-100 mV | sim |
+| Cutoff shift | input common mode 0.8 to 1.0 V, I_nom | -1.03% | +1.12% (ff_hot) | within 3% | sim |
+| Cutoff shift | input common mode 0.8 to 1.0 V, I_max | +0.59% | +0.95% (ss_cold) | within 3% | sim |
 | CMRR | 1 kHz, I_nom, 30 mismatch samples at tt | 65.1 dB median | 56.2 dB | at least 50 dB | CI |
 | CMRR | the same at an input common mode of 0.8 and 1.0 V, tt and ss_cold | 64.9 and 64.9 dB median | 54.8 dB (ss_cold, 0.8 V) | | records |
 | CM loop phase margin | I_min | 79.5 deg | 78.1 deg | at least 55 deg | CI |
 | CM loop phase margin | I_max | 66.3 deg | 65.1 deg, 63.6 deg over the crossings | at least 55 deg | CI, crossings |
-| CM error after a supply ramp | 10 us ramp, worst of I_min, I_nom, I_max, input held at 0.9 V or ramped to VDD/2 | 1.6 mV | 8.1 mV | at most 20 mV | CI |
+| CM error after a supply ramp | 10 us ramp, worst of I_min, I_nom, I_max, input held at 0.9 V or ramped to VDD/2 | 2.1 mV | 8.5 mV | at most 20 mV | sim |
 | Supply power | 100 kHz cutoff, 1.8 V, tuning current included | 5.82 uW | | at most 7 uW | CI |
 | Supply power | I_min to I_max, 1.8 V | 0.29 to 115 uW | | | datasheet |
 | PSRR | 1 kHz, I_nom | 95.5 dB | 96.7 dB (ss_cold), 76.9 dB over 30 mismatch samples at tt | | datasheet |
@@ -210,17 +220,35 @@ ss_cold.
 ## Blockers
 
 Two blockers of equal amplitude at 3.0 and 5.9 times the cutoff put their product
-2 f1 - f2 at 0.1 fc, in the channel. The blocker bench measures the cutoff in the deck at I_nom
-and I_max, reads the product at the output against one blocker at the input, and requires a
-floor 20 dB under the reading and a rise of 11 dB or more at twice the level (CI):
+2 f1 - f2 at 0.1 fc, in the channel. The blocker bench measures the cutoff in the deck at I_min,
+I_nom and I_max, reads the product at the output against one blocker at the input, and requires
+a floor 20 dB under the reading and a rise of 11 dB or more at twice the level (sim):
 
-| Corner | I_nom, 100 mVpp | I_max, 100 mVpp | Rise at 200 mVpp, I_nom and I_max |
-|---|---|---|---|
-| tt | -54.5 dBc | -51.8 dBc | 23.7 and 16.4 dB |
-| ss_cold | -47.8 dBc | -48.1 dBc | 21.1 and 16.2 dB |
-| ff_hot | -66.0 dBc | -56.5 dBc | 27.9 and 16.9 dB |
+| Corner | I_min, 100 mVpp | I_nom, 100 mVpp | I_max, 100 mVpp | Rise at 200 mVpp, I_min, I_nom and I_max |
+|---|---|---|---|---|
+| tt | -53.8 dBc | -54.1 dBc | -51.7 dBc | 25.9, 23.4 and 16.4 dB |
+| ss_cold | -45.8 dBc | -47.8 dBc | -48.0 dBc | 21.4, 21.1 and 16.3 dB |
+| ff_hot | -58.5 dBc | -72.4 dBc | -56.4 dBc | 26.6, 35.5 and 16.9 dB |
 
-Against the blocker level, with the model beside each (records):
+The product rises 2.7 to 4.6 dB for each dB of blocker level, against 2 dB for a third-order
+product, so a margin in dBc is a smaller margin of level. The blocker_level step sweeps each
+current from 100 to 251 mVpp a blocker in 1 dB steps, with the blocker bench's floor check,
+and interpolates in dB the level at which the product reaches -40 dBc (level). Between the
+two levels around that crossing the product must rise 11 dB or more per doubling.
+
+| Corner | I_min | I_nom | I_max | Lowest, over 100 mVpp |
+|---|---|---|---|---|
+| tt | 138.6 mVpp | 149.9 mVpp | 165.8 mVpp | 138.6 mVpp, 2.8 dB |
+| ss_cold | 116.8 mVpp | 126.9 mVpp | 142.9 mVpp | 116.8 mVpp, 1.3 dB |
+| ff_hot | 158.9 mVpp | 185.1 mVpp | 195.8 mVpp | 158.9 mVpp, 4.0 dB |
+
+At ss_cold a receiver should keep each blocker under about 117 mVpp at the filter's input. We
+aim for 3 dB of level there, which the doublet does not give. With the tail copies at W 16 the
+same step, run at ss_cold alone on 2026-12-24, read 119.4 mVpp (1.5 dB) and -47.0 dBc at I_min
+and 100 mVpp, so the narrower copies cost about 0.2 dB of level.
+
+Against the blocker level at I_nom and I_max, with the model beside each (records, tail copies
+at W 16):
 
 | Level a blocker | tt, I_nom | tt, I_max | ss_cold, I_nom | ss_cold, I_max |
 |---|---|---|---|---|
@@ -232,4 +260,5 @@ Against the blocker level, with the model beside each (records):
 At I_nom and 25 to 50 mVpp the doublet's third- and fifth-order terms nearly cancel, so the
 product there does not grow as a product does and the model, which places the null slightly
 elsewhere, is off by 6 to 27 dB. Five fixed-seed mismatch samples at tt read -51.1 to
--54.3 dBc, every one at I_max (mismatch). The aim of -50 dBc is missed at ss_cold by 2.2 dB.
+-54.3 dBc, every one at I_max (mismatch, I_nom and I_max alone). The aim of -50 dBc is missed
+at ss_cold by 4.2 dB, at I_min.

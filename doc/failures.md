@@ -134,6 +134,9 @@ the schematic unless stated otherwise.
   amp, so it ran I_max at 200 and 400 mVpp and read a false -35.4 dBc. The deck now keeps
   both levels as strings before the first run, and the post step fails unless the input
   blocker of the second run is twice that of the first.
+- The blocker bench ran I_nom and I_max alone and printed -47.8 dBc at ss_cold, while the same
+  deck at I_min reads -47.03 dBc there. It now runs I_min, I_nom and I_max and prints the
+  worst. At I_min it reads the passband gain for the -3 dB search at 50 Hz.
 - The first mismatch deck of the OTA cells left the OTAs without differential feedback, so
   the outputs railed differentially and read as a 360 mV common-mode error. That deck now
   uses the transconductor 2 connection.
@@ -178,6 +181,32 @@ the schematic unless stated otherwise.
      tail sits above VBN, so the four copies are in triode there (margin -41 mV at tt,
      -79 mV at ff_hot, +22 mV at ss_cold in `make margins`). They only lose their correction
      at that end, and every other device keeps its margin (61, 54 and 69 mV).
+- **Tail copies in triode at I_nom at ff_hot.** The copies XM25 to XM28 of rq_bias, W 16 like
+  a pair device, sat in triode at I_nom at ff_hot, by 22.4 mV of Vds - Vdsat with the input
+  common mode at 0.9 V and by 53.0 mV at 1.0 V (`make margins`). Their 2f ripple on VBN set
+  the hd3 reading at ff_hot (-90.53 dBc, against -103.52 dBc at tt). At ff_hot and 1.0 V, VBN
+  sits 75 mV under the OTA tail voltage, so a saturated copy must hold the diode drain about
+  133 mV under the tail, while at I_max, 0.8 V and ss_cold the VBN diode halves keep only
+  25.5 mV over the copies' sources. Narrower copies lower those sources. Attempts, each with
+  the margins bench at the three corners and the hd3 and cmin benches at ff_hot and ss_cold:
+  1. W 8: -5.9 mV at ff_hot and 0.9 V, hd3 -94.20 dBc at ff_hot, diode halves at +0.5 mV at
+     I_max, 0.8 V and ss_cold, cm_range 150 mV.
+  2. W 7: -2.2 mV, -95.16 dBc, diode halves at -4.8 mV, cm_range 150 mV.
+  3. W 6: +3.1 mV, -96.41 dBc, diode halves at -12.9 mV, cm_range 100 mV at ss_cold, where
+     the cutoff moves +2.02% at I_max and -100 mV and +3.04% at -125 mV.
+  4. W 5 and W 4, margins only: +9.9 and +18.9 mV at ff_hot and 0.9 V, diode halves at -23.5
+     and -36.1 mV (W 4 gave cm_range 75 mV, see Model).
+  5. W 1 L 2 and W 1 L 4, margins only: still -21.0 and -9.7 mV at ff_hot and 1.0 V, with the
+     diode halves at -292 and -738 mV.
+
+  No size keeps both the copies saturated at I_nom at ff_hot and the diode halves saturated at
+  I_max at 0.8 V. The diode halves set every tail current, so they keep their saturation and
+  the copies are now W 8. The copies stay in triode at I_nom at ff_hot from 0.9 V up, by less.
+  The hd3 bench reads -105.60, -105.33 and -94.20 dBc at tt, ss_cold and ff_hot, and cm_range
+  stays at 150 mV. Every narrowing costs blocker figure: the blocker bench at I_min and
+  ss_cold reads -45.75 dBc against -47.03 dBc with W 16 (-45.65 dBc with W 7 and -45.53 dBc
+  with W 6), and startup at ss_cold reads 5.3 mV against 2.6 mV. The model bench at ff_hot
+  reads 1.38 dB of HD3 difference with W 8, against 0.70 dB with W 16.
 - **The rise check is sensitive to mismatch.** Six tt mismatch samples gave rises of 9.3 to
   14.4 dB, before and after the fix, because mismatch spreads the output common mode by about
   4 mV sigma a node. The hd3 row runs no mismatch samples, so this does not gate, but a
