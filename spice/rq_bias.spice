@@ -14,13 +14,9 @@ XM7 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=7 ad=1.45 as=1.45 pd=10.58 ps=
 * VBN
 * VBN is made again from VBP through a feeder cascoded like the folding sources, so the
 * ratio of source to tail current does not depend on Vds. Twice I_t for matching.
-* Copies of the input devices hold the diode drains near the OTA tail voltage, so the tails
-* copy the diode at nearly equal Vds whatever the input common mode. A copy in triode puts a
-* 2f ripple on VBN, so the copies run at twice a pair's current density, which lowers their
-* sources by about n U_T ln 2. Narrower copies take the diode halves out of saturation at
-* I_max, 0.8 V and ss_cold, which moves the cutoff there. At I_min, and at I_nom at ff_hot
-* from 0.9 V up, the tail sits above VBN and the copies fall into triode, which only gives
-* up that correction.
+* Copies of the input devices hold the diode drains at the OTA tail voltage, so the tails
+* copy the diode at equal Vds whatever the input common mode. At I_min the tail sits above
+* VBN and the copies fall into triode, which only gives up that correction.
 * The diode is split in two halves, one under the REFP copies and one under the REFN
 * copies. The halves' drains then move in antiphase with the differential input and VBN
 * keeps only their common mode. One shared drain node would rise with ln cosh of the input
@@ -38,10 +34,10 @@ XM17 vbndn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=15 ad=0.87 as=0.87 pd=6.58 
 XM18 vbndn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bias unit
 XM19 vbndn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bias unit
 XM20 vbndn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ bias unit
-XM25 VBN REFP vbndp VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input device copy, half a pair device
-XM26 VBN REFP vbndp VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input device copy, half a pair device
-XM27 VBN REFN vbndn VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input device copy, half a pair device
-XM28 VBN REFN vbndn VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input device copy, half a pair device
+XM25 VBN REFP vbndp VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input device copy, tail Vds
+XM26 VBN REFP vbndp VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input device copy, tail Vds
+XM27 VBN REFN vbndn VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input device copy, tail Vds
+XM28 VBN REFN vbndn VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input device copy, tail Vds
 
 * VBPC
 * The feeder hangs on ITUNE, not VBN, because VBN needs VBPC and the pair would then

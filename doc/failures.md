@@ -225,13 +225,17 @@ the schematic unless stated otherwise.
      diode halves at -292 and -738 mV.
 
   No size keeps both the copies saturated at I_nom at ff_hot and the diode halves saturated at
-  I_max at 0.8 V. The diode halves set every tail current, so they keep their saturation and
-  the copies are now W 8. The copies stay in triode at I_nom at ff_hot from 0.9 V up, by less.
-  The hd3 bench reads -105.60, -105.33 and -94.20 dBc at tt, ss_cold and ff_hot, and cm_range
-  stays at 150 mV. Every narrowing costs blocker figure: the blocker bench at I_min and
-  ss_cold reads -45.75 dBc against -47.03 dBc with W 16 (-45.65 dBc with W 7 and -45.53 dBc
-  with W 6), and startup at ss_cold reads 5.3 mV against 2.6 mV. The model bench at ff_hot
-  reads 1.38 dB of HD3 difference with W 8, against 0.70 dB with W 16.
+  I_max at 0.8 V. The diode halves set every tail current, so W 8 was the first choice. It
+  leaves the copies in triode at I_nom at ff_hot from 0.9 V up, by less, and reads -105.60,
+  -105.33 and -94.20 dBc on the hd3 bench at tt, ss_cold and ff_hot with cm_range at 150 mV.
+  Every narrowing costs blocker figure: the blocker bench at I_min and ss_cold reads
+  -45.75 dBc against -47.03 dBc with W 16 (-45.65 dBc with W 7 and -45.53 dBc with W 6), and
+  startup at ss_cold reads 5.3 mV against 2.6 mV. With W 8 the model's characterisation
+  fails at I_min: at ff_hot VBN no longer moves with the references, so the bend that the
+  reference path is read against vanishes, and at ss_cold the tail modulation is no longer a
+  square of the references (residual 3e-6 of G0 against 2.6e-6). The model bench at tt read
+  2.67 dB against 1.89 dB with W 16. The copies stay at W 16, so the triode at I_nom at
+  ff_hot (-22.4 mV at 0.9 V) is left as it was, and the K4 item is open.
 - **The rise check is sensitive to mismatch.** Six tt mismatch samples gave rises of 9.3 to
   14.4 dB, before and after the fix, because mismatch spreads the output common mode by about
   4 mV sigma a node. The hd3 row runs no mismatch samples, so this does not gate, but a
