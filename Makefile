@@ -13,7 +13,7 @@ CM_OFFSETS := -0.1,0.0,0.1
 CM_POINTS := tt cm_offset=-0.1,tt cm_offset=0.0,tt cm_offset=0.1,ss_cold cm_offset=-0.1,ss_cold cm_offset=0.0,ss_cold cm_offset=0.1
 CROSSINGS := ss_cold_typ,ff_hot_lowv,ff_hot_lowv_high,ss_cold_low,ff_hot_high,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high
 
-.PHONY: sim test pytest signoff margins step crossings datasheet blocker-mismatch model-speed layout layout-png clean
+.PHONY: sim test pytest signoff margins step crossings datasheet blocker-mismatch model-speed model-params layout layout-png clean
 
 # MAIN JOB: the whole filter at one corner
 sim:
@@ -124,6 +124,18 @@ model-speed: layout
 	signoff sim benches/datasheet.toml speed --corner tt --out build/speed > $(RESULTS)/speed.log
 	@grep -h "= " build/speed/spec/speed/tt/command.log | tee $(RESULTS)/speed.txt
 	@grep -q "^ratio = " $(RESULTS)/speed.txt
+
+# MODEL PARAMETERS: the committed files that rodquad.model.load reads
+# model_agreement stands in signoff/pending, so a missed row is not taken as a failed run,
+# but every corner must leave its parameters, which the generator checks.
+model-params: layout
+	@mkdir -p $(RESULTS)
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/params/model \
+	  > $(RESULTS)/params_model.log
+	signoff sim $(CONFIG) ota_offset --corner tt --samples 30 -j 6 --out build/params/offset \
+	  > $(RESULTS)/params_offset.log
+	$(PYTHON) -m rodquad.model_params build/params/model build/params/offset/spec/values.csv \
+	  rodquad/parameters | tee $(RESULTS)/params.txt
 
 # BLOCKER MISMATCH: five samples of the two-blocker bench at tt
 # No row asks for these samples, so signoff leaves them out of values.csv and the table reads

@@ -1,8 +1,11 @@
 import dataclasses
 import functools
+import json
+from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp, trapezoid
+from scipy.interpolate import CubicSpline
 
 from rodquad import MeasurementError, response, spectrum
 
@@ -175,6 +178,7 @@ class Filter:
     grouping: str = "linearized"
     own_gain: tuple = (0.0, 0.0)   # K_cm and K_v of own_ripple
     own_pole_s: float = 0.0        # tau_v, VBN's pole
+    offsets_v: tuple = (0.0, 0.0, 0.0, 0.0)   # gate offset of each transconductor
 
     def __post_init__(self):
         if set(self.nodes_f) != set(NODES) or not all(value > 0 for value in self.nodes_f.values()):
@@ -199,9 +203,9 @@ class Filter:
                          for stage, square in zip(self.transconductors, lagged)])
 
     def _drive(self, source, voltages):
-        return np.array([stage.current(*gate_voltages(self.grouping, plus, minus))
-                         for stage, (plus, minus) in zip(self.transconductors,
-                                                         self._readings(source, voltages))])
+        return np.array([stage.current(*(gate + offset for gate in gate_voltages(self.grouping, plus, minus)))
+                         for stage, offset, (plus, minus) in zip(self.transconductors, self.offsets_v,
+                                                                 self._readings(source, voltages))])
 
     def _lag_rates(self):
         pole = self._each("tail_pole_s")
@@ -408,14 +412,28 @@ class Filter:
                 wave = wave + np.sin(2 * np.pi * second_tone_hz * t)
             return 0.5 * amplitude_v * wave
 
+        return time, self.integrate(time, source, step, rtol)
+
+    def integrate(self, time, source, max_step, rtol=1e-10, noise=None):
+        """Differential output at time for the half-circuit source(t), from rest at time[0].
+
+        noise(t), where given, is the current into each side of the four nodes.
+        """
+        capacitance = np.array([self.nodes_f[node] for node in NODES])
+
+        def rate(t, state):
+            change = self.derivative(source(t), state)
+            if noise is not None:
+                change[:4] += noise(t) / capacitance
+            return change
+
         scale = np.concatenate([np.full(4, 1e-15), 1e-15 * self._each("gm_s"), np.full(5, 1e-15)])
-        solution = solve_ivp(lambda t, state: self.derivative(source(t), state),
-                             (0.0, time[-1]), np.zeros(13), method="Radau", t_eval=time,
-                             rtol=rtol, atol=scale, max_step=step,
+        solution = solve_ivp(rate, (time[0], time[-1]), np.zeros(13), method="Radau", t_eval=time,
+                             rtol=rtol, atol=scale, max_step=max_step,
                              jac=lambda t, state: self._jacobian(source(t), state))
         if not solution.success:
             raise MeasurementError(f"model integration failed: {solution.message}")
-        return solution.t, 2.0 * solution.y[NODES.index("out2")]
+        return 2.0 * solution.y[NODES.index("out2")]
 
     def _jacobian(self, source, state):
         voltages, lagged, ripple = state[:4], state[8:12], state[12]
@@ -448,10 +466,11 @@ class Filter:
 
     def _slopes(self, source, voltages):
         slopes_a, slopes_b = [], []
-        for stage, (plus, minus) in zip(self.transconductors, self._readings(source, voltages)):
+        for stage, offset, (plus, minus) in zip(self.transconductors, self.offsets_v,
+                                                self._readings(source, voltages)):
             gate_a, gate_b = gate_voltages(self.grouping, plus, minus)
-            slopes_a.append(stage.slope(0, gate_a))
-            slopes_b.append(stage.slope(1, gate_b))
+            slopes_a.append(stage.slope(0, gate_a + offset))
+            slopes_b.append(stage.slope(1, gate_b + offset))
         return slopes_a, slopes_b
 
     def periodic(self, amplitude_v, tone_hz, points=64, iterations=60, tolerance=1e-12):
@@ -681,3 +700,82 @@ def tuned(table, target_hz=100e3, grouping="linearized", iterations=8):
     if abs(model.cutoff_hz() / target_hz - 1.0) > 1e-3:
         raise MeasurementError(f"no tuning current gives a {target_hz:.4g} Hz cutoff")
     return model, current
+
+
+# THE MODEL FOR A RECEIVER
+PARAMETERS = Path(__file__).resolve().parent / "parameters"
+
+
+@dataclasses.dataclass(frozen=True)
+class FilterModel:
+    """The filter at one corner from its committed parameters, for any tuning current
+    between I_min and I_max and any differential input."""
+
+    corner: str
+    table: dict
+    offset_sigma_v: float
+
+    @property
+    def itune_range_a(self):
+        currents = [self.table[key]["itune_a"] for key in CURRENTS]
+        return min(currents), max(currents)
+
+    def filter(self, itune_a):
+        low, high = self.itune_range_a
+        if not low * (1 - 1e-9) <= itune_a <= high * (1 + 1e-9):
+            raise MeasurementError(f"tuning current {itune_a:.4g} A lies outside I_min to I_max "
+                                   f"({low:.4g} to {high:.4g} A)")
+        return filter_at(self.table, itune_a)
+
+    def run(self, t, vin, itune_a, noise=False, offsets=False, seed=1, rtol=1e-7):
+        """Differential output on the time grid t for the differential input vin on it.
+
+        The filter starts at rest at t[0]. With offsets each transconductor takes a gate
+        offset drawn with the OTA's sigma, and with noise each node takes the white current
+        noise of its transconductor, both from a generator seeded with seed.
+        """
+        t, vin = np.asarray(t, dtype=float), np.asarray(vin, dtype=float)
+        if t.ndim != 1 or t.shape != vin.shape or t.size < 4:
+            raise MeasurementError("t and vin must be equal 1-D arrays of four points or more")
+        if not (np.all(np.isfinite(t)) and np.all(np.isfinite(vin))):
+            raise MeasurementError("t and vin must be finite")
+        if np.any(np.diff(t) <= 0):
+            raise MeasurementError("t must rise")
+        model = self.filter(itune_a)
+        generator = np.random.default_rng(seed)
+        if offsets:
+            model = dataclasses.replace(model, offsets_v=tuple(
+                generator.normal(0.0, self.offset_sigma_v, 4)))
+        currents = held_noise(t, model._each("noise_a2_hz"), generator) if noise else None
+        wave = CubicSpline(t, 0.5 * vin)
+        step = min(float(np.median(np.diff(t))), 0.05 / model.cutoff_hz())
+        return model.integrate(t, lambda at: float(wave(np.clip(at, t[0], t[-1]))), step, rtol,
+                               noise=currents)
+
+
+def held_noise(t, density, generator):
+    """Current into each side of the four nodes at any time, white noise of the differential
+    densities held on the grid t: a density S gives S / (8 dt) a side in a step dt."""
+    steps = np.diff(t, append=t[-1] + (t[-1] - t[-2]))
+    samples = generator.normal(size=(4, t.size)) * np.sqrt(np.asarray(density)[:, None] / (8 * steps))
+    return lambda at: np.array([np.interp(at, t, row) for row in samples])
+
+
+def load(corner, folder=PARAMETERS):
+    """The FilterModel of corner, such as "tt", from its parameter file in folder."""
+    path = Path(folder) / f"{corner}.json"
+    known = sorted(item.stem for item in Path(folder).glob("*.json"))
+    if corner not in known:
+        raise MeasurementError(f"no parameters for corner {corner!r}; the corners are "
+                               f"{', '.join(known) or 'none'}")
+    try:
+        data = json.loads(path.read_text())
+        table, sigma = data["table"], float(data["offset_sigma_v"])
+        missing = [key for key in CURRENTS if key not in table]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path} is not a parameter file: {error}") from None
+    if missing:
+        raise MeasurementError(f"{path} has no {', '.join(missing)} entry")
+    model = FilterModel(corner, table, sigma)
+    model.filter(table["nom"]["itune_a"])
+    return model
