@@ -1,4 +1,4 @@
-rodquad common-mode rejection at 1 kHz, nominal tuning current
+rodquad common-mode rejection from 1 to 50 kHz, nominal tuning current
 .include ../spice/rq_filter.spice
 .include tuning.inc
 .include frontend.inc
@@ -19,7 +19,8 @@ set num_threads=1
 save outp outn sinp sinn
 
 * DIFFERENTIAL INPUT
-ac lin 1 1k 1k
+* Steps of 1 kHz hold the three read points, 1, 10 and 50 kHz, exactly.
+ac lin 50 1k 50k
 let vod = v(outp) - v(outn)
 let source = v(sinp) - v(sinn)
 write cmrr_dm.raw vod source
@@ -28,7 +29,7 @@ write cmrr_dm.raw vod source
 alter vinp acmag = 1
 alter vinn acmag = 1
 alter vinn acphase = 0
-ac lin 1 1k 1k
+ac lin 50 1k 50k
 let vod = v(outp) - v(outn)
 let source = (v(sinp) + v(sinn))/2
 write cmrr_cm.raw vod source

@@ -292,19 +292,38 @@ def cmin(options):
 
 
 def cmrr(options):
-    """Common-mode rejection at --at Hz from cmrr_dm.raw and cmrr_cm.raw.
+    """Common-mode rejection at --at Hz and at each of --bands from cmrr_dm.raw and cmrr_cm.raw.
 
     Both are AC runs with frequency, vod and source: the differential source in
-    the first, the common-mode source in the second.
+    the first, the common-mode source in the second. cmrr_db is the figure at
+    --at, and cmrr_Fk_db the one at each band F in kHz.
     """
-    gains = {}
+    points = [("cmrr_db", options.at)]
+    for text in filter(None, options.bands.split(",")):
+        try:
+            band = float(text)
+        except ValueError:
+            raise MeasurementError(f"band {text!r} is not a frequency") from None
+        points.append((f"cmrr_{band / 1e3:g}k_db", band))
+
+    transfers = {}
     for drive in ("dm", "cm"):
         name = f"cmrr_{drive}.raw"
         try:
-            gains[drive] = response.gain_at(*transfer_of(name), options.at)
+            transfers[drive] = transfer_of(name)
         except MeasurementError as error:
             raise MeasurementError(f"{name}: {error}") from None
-    return [("cmrr_db", response.rejection_db(gains["dm"], gains["cm"]))]
+
+    figures = []
+    for figure, at in points:
+        gains = {}
+        for drive, transfer in transfers.items():
+            try:
+                gains[drive] = response.gain_at(*transfer, at)
+            except MeasurementError as error:
+                raise MeasurementError(f"cmrr_{drive}.raw: {error}") from None
+        figures.append((figure, response.rejection_db(gains["dm"], gains["cm"])))
+    return figures
 
 
 def startup(options):
@@ -414,7 +433,9 @@ def parser():
     sub.add_argument("--shift", type=float, default=0.03,
                      help="largest cutoff shift against the one at 0.9 V, as a fraction")
     sub = command("cmrr", cmrr)
-    sub.add_argument("--at", type=float, default=1e3, help="frequency in Hz")
+    sub.add_argument("--at", type=float, default=1e3, help="frequency of cmrr_db in Hz")
+    sub.add_argument("--bands", default="10e3,50e3",
+                     help="further frequencies in Hz, separated by commas")
     sub = command("startup", startup)
     sub.add_argument("--cases", default="held,driven",
                      help="input cases of the run, separated by commas")

@@ -357,32 +357,74 @@ def test_cmin_missing_step_fails(tmp_path, monkeypatch, capsys):
     assert code != 0 and not figures and "cmin_max_12.raw" in error
 
 
-def write_rejection(folder, dm_gain, cm_gain):
-    frequency = np.array([1e3])
+def write_rejection(folder, dm_gain, cm_gain, frequency=(1e3,)):
+    """cmrr_dm.raw and cmrr_cm.raw, each gain either one value or one a frequency."""
+    frequency = np.array(frequency)
     for drive, gain in (("dm", dm_gain), ("cm", cm_gain)):
+        gain = np.broadcast_to(np.asarray(gain, dtype=complex), frequency.shape)
         write_raw(folder / f"cmrr_{drive}.raw", "AC Analysis",
-                  {"frequency": frequency, "vod": np.array([gain * 0.5]),
-                   "source": np.array([0.5 + 0j])}, complex_data=True)
+                  {"frequency": frequency, "vod": gain * 0.5,
+                   "source": np.full(frequency.shape, 0.5 + 0j)}, complex_data=True)
 
 
 def test_cmrr(tmp_path, monkeypatch, capsys):
     write_rejection(tmp_path, 0.99, 2e-3j)
-    code, figures, _ = run(tmp_path, monkeypatch, capsys, "cmrr")
+    code, figures, _ = run(tmp_path, monkeypatch, capsys, "cmrr", "--bands", "")
     assert code == 0
     assert figures == {"cmrr_db": pytest.approx(53.89, abs=0.01)}
 
 
 def test_cmrr_of_a_common_mode_gain_above_the_differential_one(tmp_path, monkeypatch, capsys):
     write_rejection(tmp_path, 0.5, -1.0)
-    code, figures, _ = run(tmp_path, monkeypatch, capsys, "cmrr")
+    code, figures, _ = run(tmp_path, monkeypatch, capsys, "cmrr", "--bands", "")
     assert code == 0
     assert figures == {"cmrr_db": pytest.approx(-6.02, abs=0.01)}
+
+
+def test_cmrr_bands_each_read_at_their_own_point(tmp_path, monkeypatch, capsys):
+    frequency = np.arange(1, 51) * 1e3
+    common = 1e-4 * frequency / 1e3 * np.exp(1j * frequency / 20e3)
+    write_rejection(tmp_path, 0.99, common, frequency)
+    code, figures, _ = run(tmp_path, monkeypatch, capsys, "cmrr")
+    assert code == 0
+    assert figures == {"cmrr_db": pytest.approx(79.91, abs=0.01),
+                       "cmrr_10k_db": pytest.approx(59.91, abs=0.01),
+                       "cmrr_50k_db": pytest.approx(45.94, abs=0.01)}
+
+
+def test_cmrr_differential_gain_read_at_each_band(tmp_path, monkeypatch, capsys):
+    frequency = np.arange(1, 51) * 1e3
+    differential = 1 / (1 + 1j * frequency / 20e3)
+    write_rejection(tmp_path, differential, 1e-3, frequency)
+    code, figures, _ = run(tmp_path, monkeypatch, capsys, "cmrr")
+    assert code == 0
+    assert figures["cmrr_db"] == pytest.approx(59.99, abs=0.01)
+    assert figures["cmrr_50k_db"] == pytest.approx(51.40, abs=0.01)
 
 
 def test_cmrr_missing_frequency_fails(tmp_path, monkeypatch, capsys):
     write_rejection(tmp_path, 0.99, 2e-3)
     code, figures, error = run(tmp_path, monkeypatch, capsys, "cmrr", "--at", "2e3")
     assert code != 0 and not figures and "cmrr_dm.raw" in error
+
+
+def test_cmrr_missing_band_fails(tmp_path, monkeypatch, capsys):
+    write_rejection(tmp_path, 0.99, 2e-3, np.arange(1, 11) * 1e3)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "cmrr")
+    assert code != 0 and not figures and "5e+04" in error
+
+
+def test_cmrr_garbled_band_fails(tmp_path, monkeypatch, capsys):
+    write_rejection(tmp_path, 0.99, 2e-3, np.arange(1, 51) * 1e3)
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "cmrr", "--bands", "10e3,fifty")
+    assert code != 0 and not figures and "fifty" in error
+
+
+def test_cmrr_missing_common_mode_run_fails(tmp_path, monkeypatch, capsys):
+    write_rejection(tmp_path, 0.99, 2e-3, np.arange(1, 51) * 1e3)
+    (tmp_path / "cmrr_cm.raw").unlink()
+    code, figures, error = run(tmp_path, monkeypatch, capsys, "cmrr")
+    assert code != 0 and not figures and "cmrr_cm.raw" in error
 
 
 # OFFSET AND STARTUP
