@@ -90,6 +90,18 @@ the schematic unless stated otherwise.
   f0 96.5 kHz at tt. Its C2 went from W 23.85 to W 22.4, which gives Q 0.542 and f0
   100.2 kHz with the wider CMFB loads drawn in biquad 2.
 
+## Common-mode tracking
+
+- **Faster CMFB with floating node capacitors, not kept.** For the cmrr_10k and cmrr_50k rows
+  a trial doubled each CMFB's tail current, shortened the sinks and the CMC diode (L 2.25),
+  floated most of each node capacitor between P and N in anti-parallel units, tied the rest
+  to the biquad's input pins instead of ground (so that the node's common mode is fed forward
+  from the input), and gave the filter output's CMFB a boosted mirror. On the whole-filter
+  loop bench the filter output's loop with a 0.5 pF load read 55.9, 57.8 and 54.8 deg at I_max
+  at tt, ss_cold and ff_hot, under the locked 55 degrees at ff_hot. The trial had been judged
+  on the earlier loop bench with typed-in node loads. Power read 6.47 uW at tt. The trial was not
+  merged, so cmrr_10k and cmrr_50k stand in `signoff/pending`.
+
 ## Blockers
 
 - **Doublet halves in other model bins.** The first rq_ota_wide drew each wide half as one
@@ -317,3 +329,13 @@ the schematic unless stated otherwise.
   with the model of attempt 2 off by 3.08, 4.07 and 5.93 dB, but their lower drains left the
   cm_range row at 75 mV at ss_cold and I_max and startup at 17.8 mV. Copies of W 8 kept
   cm_range at 150 mV and left the model off by 2.41, 4.76 and 11.75 dB.
+
+## Model speed
+
+- **Model no faster than the transistors.** One HD3 run of the model took about 19 s against
+  about 33 s for the transistors, because the implicit solver integrated ten periods at 2000
+  steps each to reach the steady state. The HD3 figures now come from harmonic balance on 64
+  points of one period, with the Jacobian averaged over the period, and the steady state
+  goes through the same FFT and floor check as a transient. It reads the transient's HD3
+  within 1e-9 dB at 100 mVpp and 0.8 Vpp (tests). A first version solved the full Newton
+  system of 832 unknowns, which took 1.9 s an iteration on this machine's BLAS.
