@@ -1,12 +1,10 @@
-import os
 import re
 import sys
 from pathlib import Path
 
 from rodquad import MeasurementError, loop
 from rodquad.characterise import _run
-from rodquad.model_bench import require_extracted
-from rodquad.post import format_value
+from rodquad.model_bench import command_main, require_extracted
 from rodquad.raw import read_vectors
 from rodquad.worst import worst
 
@@ -288,19 +286,7 @@ def main(argv=None):
     if argv:
         print("usage: python3 -m rodquad.cmloop", file=sys.stderr)
         return 2
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"cmloop: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    try:
-        lines = [f"{name} = {format_value(value)}" for name, value in run(folder, header, netlist)]
-    except MeasurementError as error:
-        print(f"cmloop: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return command_main("cmloop", run)
 
 
 if __name__ == "__main__":

@@ -153,26 +153,31 @@ def speed(folder, header, netlist):
             ("hd3_tr_dbc", transistors)]
 
 
+def command_main(label, bench):
+    """Runs bench(folder, header, netlist) in signoff's run folder and prints its figures,
+    the exit code of a command bench."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"{label}: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        lines = [f"{name} = {format_value(value)}" for name, value in bench(folder, header, netlist)]
+    except MeasurementError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     benches = {"hd3": run, "cutoff": cutoff, "speed": speed}
     if len(argv) != 1 or argv[0] not in benches:
         print("usage: python3 -m rodquad.model_bench hd3|cutoff|speed", file=sys.stderr)
         return 2
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    try:
-        lines = [f"{name} = {format_value(value)}"
-                 for name, value in benches[argv[0]](folder, header, netlist)]
-    except MeasurementError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return command_main("model", benches[argv[0]])
 
 
 if __name__ == "__main__":
