@@ -8,8 +8,8 @@ case C1. Cases C2 to C4 and findings S1 and S5 came with the crossings and the d
 biquad 2, and findings S2, S3, S4 and S6 with the model. A review of the built filter in a
 receiver's conditions added P1 (the input common mode), and a reading of the plan for it
 added B3, B4, B5 and T5. The same review found P2 (out-of-band blockers), and the reading
-of its plan added B1 and B2. A review of the blocker landing added K3 and K4. Each entry
-names the row or run that covers it.
+of its plan added B1 and B2. A review of the blocker landing added K1 to K7, and the reading of the plan for
+common-mode tracking F1 to F5. Each entry names the row or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -241,9 +241,9 @@ names the row or run that covers it.
      - Row blocker at every corner (at most -40 dBc, worse of I_nom and I_max in the closing
        ``signoff run``): -51.8, -47.8 and -56.5 dBc at tt, ss_cold and ff_hot, against -30.7,
        -27.7 and -34.2 dBc with rq_ota in that place (the same bench, read without its rise
-       check). With I_min added (K3) and the copies narrowed (K4), -51.7, -45.8 and
-       -56.4 dBc. The aim of -50 dBc is missed at ss_cold (failure log, three attempts).
-       ``make blocker-mismatch`` (five samples at tt, I_nom and I_max, copies at W 16):
+       check). With I_min added (K3), -51.8, -47.0 and -56.5 dBc (CI). The aim of -50 dBc is
+       missed at ss_cold (failure log, three attempts).
+       ``make blocker-mismatch`` (five samples at tt, I_nom and I_max):
        -51.1 to -54.3 dBc.
    * - B1
      - With the cubic cancelled the two-blocker product is mostly fifth order and rises
@@ -253,9 +253,9 @@ names the row or run that covers it.
      - The blocker bench asks for a rise of 11 dB or more at 200 mVpp and prints both rises.
        Its floor, from the bins that hold no product up to order 9, must lie 20 dB under
        the reading.
-     - Row blocker: rises of 25.9, 23.4 and 16.4 dB (I_min, I_nom, I_max) at tt, 21.4, 21.1
-       and 16.3 dB at ss_cold, 26.6, 35.5 and 16.9 dB at ff_hot, floors at -139, -133 and
-       -131 dBc (``signoff sim`` of 2026-12-24). Once, outside
+     - Row blocker: rises of 27.8, 23.7 and 16.4 dB (I_min, I_nom, I_max) at tt, 22.4, 21.1
+       and 16.2 dB at ss_cold, 28.7, 27.9 and 16.9 dB at ff_hot, floors at -135, -127 and
+       -132 dBc (CI). Once, outside
        CI at tt, a halved step moved the reading 0.005 dB and three times the settling
        under 0.001 dB. A triplet tried for the -50 dBc aim rose only 5.3 dB at tt and I_max
        and was withheld (failure log).
@@ -267,12 +267,12 @@ names the row or run that covers it.
        DC sweep at each tuning current, and the modulation of every tail by the 2f ripple
        that the input puts on VBN through the tail copies of rq_bias. The hd3 bench's floor
        and rise checks and ``make step`` were rerun at the new level.
-     - Row model_agreement is not met and stands in ``signoff/pending``: 3.54, 6.06 and
-       0.70 dB at tt, ss_cold and ff_hot (limit 3 dB), three attempts in the failure log.
-       model_hd3_200 is met. The hd3 bench reads -103.5, -105.6 and -90.5 dBc with floors
+     - Row model_agreement is not met at ss_cold and stands in ``signoff/pending``: 1.89,
+       3.55 and 0.36 dB at tt, ss_cold and ff_hot (limit 3 dB, CI), six attempts in the
+       failure log (K1). model_hd3_200 is met. The hd3 bench reads -103.5, -105.6 and -90.5 dBc with floors
        under -200 dBc and rises of 12.22, 12.28 and 11.98 dB, and ``make step`` moves each
        reading by under 0.01 dB at T/4000. The model's two-blocker IM3 at I_nom is within
-       0.9 dB of the blocker bench at every corner.
+       1.9 dB of the blocker bench at every corner (CI).
    * - K3
      - The blocker bench ran I_nom and I_max alone. At ss_cold I_min reads -47.03 dBc against
        the printed -47.8 dBc, and 127 mVpp a blocker at I_nom already gives -40 dBc, about
@@ -283,21 +283,102 @@ names the row or run that covers it.
        100 to 251 mVpp a blocker in 1 dB steps and interpolates the level that gives -40 dBc,
        the lowest of the three. The aim of 3 dB of level at ss_cold is not reached, and the
        wide transconductor was left as it is.
-     - Row blocker: -51.7, -45.8 and -56.4 dBc at tt, ss_cold and ff_hot, at I_max, I_min and
-       I_max (``signoff sim`` of 2026-12-24). Blocker level for -40 dBc from the datasheet
-       step: 138.6, 116.8 and 158.9 mVpp a blocker at tt, ss_cold and ff_hot, each at I_min,
-       which is 2.8, 1.3 and 4.0 dB over 100 mVpp.
+     - Row blocker: -51.8, -47.0 and -56.5 dBc at tt, ss_cold and ff_hot, at I_max, I_min and I_max (CI). Blocker level for -40 dBc from the datasheet step:
+       140.9, 119.4 and 161.4 mVpp a blocker at tt, ss_cold and
+       ff_hot, each at I_min, which is 3.0, 1.5 and 4.2 dB over 100 mVpp.
    * - K4
      - The tail copies XM25 to XM28 of rq_bias sat in triode at I_nom at ff_hot and 0.9 V
        (Vds - Vdsat -22.4 mV), the condition of the hd3 and model rows, and ``make margins``
        printed I_min and I_max alone.
      - medium
-     - ``make margins`` prints I_nom too. The copies are W 8, half a pair device, which keeps
-       the VBN diode halves saturated at I_max, 0.8 V and ss_cold (0.5 mV). No size keeps the
-       copies saturated at I_nom at ff_hot without taking the diode halves out of saturation
-       there: W 6 holds them at +3.1 mV at 0.9 V, with the diode halves at -12.9 mV and
-       cm_range 100 mV at ss_cold, and no size tried reaches 1.0 V (failure log, five
-       attempts).
-     - ``make margins`` at I_nom: copies at -5.9 mV at ff_hot and 0.9 V and -49.2 mV at 1.0 V,
-       the copies elsewhere at 36.4 mV or more, every other device at 74.3 mV or more. hd3 bench at ff_hot -94.20 dBc (-90.53 dBc with
-       W 16), -105.60 and -105.33 dBc at tt and ss_cold. cm_range 150 mV at every corner.
+     - ``make margins`` prints I_nom too. No size keeps the copies saturated at I_nom at
+       ff_hot without taking the VBN diode halves out of saturation at I_max, 0.8 V and
+       ss_cold (failure log, five sizes): W 8 leaves the copies at -5.9 mV and the halves at
+       +0.5 mV, W 6 the copies at +3.1 mV and the halves at -12.9 mV with cm_range 100 mV at
+       ss_cold, and no size reaches 1.0 V. W 8 also took the reference path out of the
+       model's characterisation at I_min, so the copies stay at W 16 and this case is open.
+     - ``make margins`` at I_nom on the W 8 trial (failure log). hd3 at ff_hot with W 16 and W 8:
+       -90.53 dBc (CI) and -94.20 dBc.
+   * - K1
+     - model_agreement missed at tt and ss_cold once the doublet cancelled its cubic: the
+       in-band HD3 near -104 dBc is a sum of terms of about 1e-6 of the fundamental, some of
+       which the model did not carry (the ripple of the OTAs' own tails on VBN, the cubic of
+       rq_ota at rest, the common mode of each node).
+     - high
+     - The model carries the own ripple on VBN (a tail that follows its gates' common mode
+       through the body effect and rises with ln cosh of their difference, coupled through
+       the gate-drain capacitance, fitted to the VBN ripple with the biquads driven and the
+       references held) and takes rq_ota's tanh scale from its cubic at rest. A common-mode
+       term from an OTA follower was tried and not kept. The doublet's cubic was left as
+       fitted, because its current in place reads 1.48 times the model's, not less (failure
+       log, Model).
+     - Row model_agreement: 1.89, 3.55 and 0.36 dB at tt, ss_cold and ff_hot (CI), still missed at ss_cold and in ``signoff/pending``.
+       Six model attempts in the failure log.
+   * - K2
+     - CMRR falls 20 dB a decade above 1 kHz (worst of 30 samples 56.2, 36.3 and 23.6 dB at
+       1, 10 and 50 kHz), because each node's common mode lags its biquad's input and the
+       regrouped pairs turn the lag into a differential input.
+     - high
+     - The cmrr bench reads 1, 10 and 50 kHz on the same 30 samples, with rows cmrr_10k (at
+       least 46 dB) and cmrr_50k (at least 34 dB). A faster CMFB with floating and
+       input-referred node capacitors was tried and not merged, because it took cm_pm_high
+       under 55 degrees at ff_hot on the whole-filter loop bench (failure log, Common-mode
+       tracking). The rows stand in ``signoff/pending``.
+     - Rows cmrr, cmrr_10k and cmrr_50k: worst of 30 samples 56.2, 36.3 and 23.6 dB at 1, 10 and 50 kHz,
+       medians 65.1, 46.2 and 32.2 dB (CI).
+   * - K5
+     - VBN carries a 4 uV line at f and HD2 reads -97 dBc at tt with no mismatch, from the
+       P/N asymmetry of biquad 2's extracted routing.
+     - medium
+     - Left for the symmetric drawing of the whole filter.
+     - Not covered yet. On a copy of the hd3 deck at tt HD2 reads -97.0 dBc with biquad 2
+       extracted and -196 dBc with its schematic.
+   * - K6
+     - One model HD3 run took 18.8 s against about 33 s for the transistors' transient of the
+       same record, so the model gave little for records too long for CI.
+     - medium
+     - The model's HD3 comes from harmonic balance on one period, through the same FFT and
+       floor check. ``make model-speed`` times the model and the transistors' hd3 deck on the
+       hd3 row's record at tt and prints their ratio.
+     - ``make model-speed``: 0.45 s for the model against 65.6 s for the transistors, ratio 147
+       (2026-12-24).
+   * - K7
+     - Figures in the documents that their runs do not give.
+     - low
+     - The results tables are rewritten from the closing CI run, and every other figure names
+       the run that made it.
+     - Reading of README.md and the datasheet against the closing run.
+   * - F1
+     - Every node capacitor floated between P and N oscillates (a 526 kHz limit cycle).
+     - high
+     - The startup bench steps the input common mode by 50 mV after its judging time, and
+       the row startup_ring reads what is left five periods later.
+     - Row startup_ring at every corner: 0.0051, 0.0052 and 0.0043 mV at tt, ss_cold and ff_hot (CI). A trial with 9.8 pF on each CMC of
+       biquad 1 read 12.87 mV (failure log).
+   * - F2
+     - The CM loops' slow poles stay where they are, so floating capacitors alone cannot
+       raise the CM bandwidth.
+     - high
+     - The trial raised the CMFB's current and shortened the CMC devices, and fed the input's
+       common mode forward through input-referred capacitors. It was not merged (K2).
+     - Failure log, Common-mode tracking.
+   * - F3
+     - A 50 dB row at 50 kHz is out of reach of floating capacitors.
+     - high
+     - Rows at 46 dB (10 kHz) and 34 dB (50 kHz).
+     - Rows cmrr_10k and cmrr_50k (pending).
+   * - F4
+     - The filter output's CM loop depends on the load, which the row read at 1 pF alone.
+     - medium
+     - The cmloop bench runs 0.5 and 1.5 pF a side.
+     - Rows cm_pm_low and cm_pm_high: worst of four loops and two loads 77.6, 78.3 and 76.1 deg at I_min and
+       63.8, 65.6 and 62.5 deg at I_max, at tt, ss_cold and ff_hot (CI), always biquad 1's
+       output at 0.5 pF.
+   * - F5
+     - The cmloop bench never instantiated the filter or the extracted biquad 2, so a few
+       hundred fF of typed-in load decided the rows.
+     - high
+     - The cmloop bench breaks each of the four loops at its own CMC inside rq_bq1 and the
+       extracted rq_bq2, in the whole filter, with a probe put into a copy of the run's
+       netlist.
+     - Rows cm_pm_low and cm_pm_high, as F4.

@@ -29,73 +29,71 @@ every node follows the driving stage's common mode and no reference voltage is n
 
 ## Results
 
-All figures below come from one run of `signoff run` on each configuration in signoff/ (the
-run that `.ci/run` makes), at the closing commit of 2026-12-23. Biquad 2 is simulated from
-its extracted layout (capacitance only) in every bench, and the rest of the filter from the
+All figures below come from one run of `.ci/run` on a clean clone (`signoff run` on each
+configuration in signoff/) at commit 9ca3334 on 2026-12-24. Biquad 2 is simulated from its
+extracted layout (capacitance only) in every bench, and the rest of the filter from the
 schematic with estimated wire loads. signoff labels such a mixed run "schematic" in its
 tables. The corner columns are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, passives high)
-and ff_hot (ff, 1.98 V, 85 C, passives low). The rows cutoff, tune, hd3 and startup, and
-cm_range and blocker further down, were run again on 2026-12-24 after the tail copies of
-rq_bias were narrowed to W 8 and the blocker bench gained I_min, with
-`signoff sim signoff/rodquad.toml hd3 cmin startup cutoff tune blocker --corner tt,ss_cold,ff_hot`
-on the same netlists, and give that run's figures. The other rows were not run again.
+and ff_hot (ff, 1.98 V, 85 C, passives low).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function (500 kHz tone under the 10 kHz tone) | at least 40 dB | 72.3 dB | 69.4 dB | 77.2 dB |
-| cutoff at I_nom = 145 nA | 85 to 115 kHz | 100.1 kHz | | |
-| tune_low, cutoff at I_nom/20 | at most 10 kHz | 5.22 kHz | 5.22 kHz | 5.21 kHz |
-| tune_high, cutoff at 20 I_nom | at least 1000 kHz | 1703 kHz | 1690 kHz | 1683 kHz |
-| tune_gain_max, both ends | at most 1 dB | 0.0005 dB | -0.002 dB | 0.010 dB |
+| cutoff at I_nom = 145 nA | 85 to 115 kHz | 99.95 kHz | | |
+| tune_low, cutoff at I_nom/20 | at most 10 kHz | 5.22 kHz | 5.21 kHz | 5.21 kHz |
+| tune_high, cutoff at 20 I_nom | at least 1000 kHz | 1699 kHz | 1685 kHz | 1680 kHz |
+| tune_gain_max, both ends | at most 1 dB | -0.001 dB | -0.004 dB | 0.009 dB |
 | tune_gain_min, both ends | at least -1 dB | -0.41 dB | -0.44 dB | -0.35 dB |
 | tune_stop, gain at twice the cutoff | at most -20 dB | -23.6 dB | -23.4 dB | -23.8 dB |
-| hd3, 100 mVpp at 10 kHz, 100 kHz cutoff | at most -40 dBc | -105.6 dBc | -105.3 dBc | -94.2 dBc |
-| noise, 100 Hz to 1 MHz, estimated from .noise | at most 500 uVrms | 262 uVrms | 226 uVrms | 304 uVrms |
-| noise_stretch | at most 300 uVrms (stretch) | 262 uVrms | | |
+| hd3, 100 mVpp at 10 kHz, 100 kHz cutoff | at most -40 dBc | -103.5 dBc | -105.6 dBc | -90.5 dBc |
+| noise, 100 Hz to 1 MHz, estimated from .noise | at most 500 uVrms | 261 uVrms | 226 uVrms | 304 uVrms |
+| noise_stretch | at most 300 uVrms (stretch) | 261 uVrms | | |
 | offset, sigma of 30 mismatch samples | at most 8 mV | 3.73 mV | | |
 | cm_pm_low, CM loop phase margin at I_min, worst of four loops and two loads | at least 55 deg | 77.6 deg | 78.3 deg | 76.1 deg |
 | cm_pm_high, CM loop phase margin at I_max, worst of four loops and two loads | at least 55 deg | 63.8 deg | 65.6 deg | 62.5 deg |
-| startup, CM error after a supply ramp | at most 20 mV | 2.1 mV | 5.3 mV | 8.5 mV |
+| startup, CM error after a supply ramp | at most 20 mV | 1.6 mV | 2.6 mV | 8.1 mV |
 | power at 100 kHz cutoff, 1.8 V | at most 7 uW | 5.83 uW | | |
-| model_agreement, model HD3 against the transistors (model) | at most 3 dB | 3.54 dB, missed | 6.06 dB, missed | 0.70 dB |
-| model_hd3_200, 200 mVpp at 10 kHz (model) | at most -40 dBc (stretch) | -87.9 dBc | -87.4 dBc | -77.8 dBc |
+| model_agreement, model HD3 against the transistors (model) | at most 3 dB | 1.89 dB | 3.55 dB, missed | 0.36 dB |
+| model_hd3_200, 200 mVpp at 10 kHz (model) | at most -40 dBc (stretch) | -89.5 dBc | -89.8 dBc | -78.1 dBc |
 
 Every row above comes from the transistors except the two marked model, which come from the
-Python model with the OTAs characterised at the same corner. model_agreement is missed at tt
-and ss_cold, and it stands in `signoff/pending`. Once the doublet cancels most of its cubic,
-the in-band HD3 sits near -104 dBc, where a 2f ripple on VBN that the model does not carry
-sets the difference. Its three attempts are in the [failure log](doc/failures.md). With the
-narrowed tail copies the model bench at ff_hot reads 1.38 dB (transistors -94.20 dBc, model
--92.83 dBc, `signoff sim signoff/rodquad.toml model --corner ff_hot` on 2026-12-24), and it
-was not run again at tt and ss_cold. The startup row reads each OTA
-output against its own biquad's input common mode, with the input held at 0.9 V and with a
-driving stage that ramps up with the supply and settles at half of it, and gives the worse
-case. After its judging time the input common mode steps by 50 mV through the source
-resistance, and the project's startup_ring row reads what is left of the response five
-periods later. The [datasheet](doc/datasheet.md) gives every figure with its condition and
-source, and the curves.
+Python model with the OTAs characterised at the same corner. model_agreement is missed at
+ss_cold, and it stands in `signoff/pending`. Once the doublet cancels most of its cubic, the
+in-band HD3 sits near -104 dBc, where each CMFB's even-order sensing ripples its node's
+common mode at 2f and the pairs turn that into a third harmonic, which the model does not
+carry. Its six attempts are in the [failure log](doc/failures.md). The startup row reads
+each OTA output against its own biquad's input common mode, with the input held at 0.9 V and
+with a driving stage that ramps up with the supply and settles at half of it, and gives the
+worse case. After its judging time the input common mode steps by 50 mV through the source
+resistance, and the project's startup_ring row reads what is left five periods later.
 
-The two cm_pm rows come from `signoff sim signoff/rodquad.toml cmloop --corner
-tt,ss_cold,ff_hot -j 2`, run on 2026-12-24 after the closing run, because the cmloop bench
-changed then. It breaks each CM loop at its own CMC inside both biquads with Tian's probe, in
+The cm_pm rows break each CM loop at its own CMC inside both biquads with Tian's probe, in
 the whole filter as the run simulates it (biquad 2 extracted), with the load at 0.5 and at
 1.5 pF a side. At both tuning ends and every corner the worst loop is biquad 1's output at
-0.5 pF.
+0.5 pF. The [datasheet](doc/datasheet.md) gives every figure with its condition and source,
+and the curves.
 
-The project adds rows of its own. Three hold the filter where a receiver drives it, and one
-shows that no CM loop rings. startup_ring comes from `signoff sim signoff/rodquad.toml
-startup --corner tt,ss_cold,ff_hot -j 2` on 2026-12-24, not from the closing run.
+The project adds rows of its own. Five hold the filter where a receiver drives it, and one
+shows that no CM loop rings.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | cm_range, input common-mode offset from 0.9 V with the cutoff within 3% and the passband and stop figures held, worse of I_nom and I_max | at least 100 mV | 150 mV | 150 mV | 150 mV |
 | cmrr, 1 kHz at I_nom, worst of 30 mismatch samples | at least 50 dB | 56.2 dB (median 65.1 dB) | | |
-| blocker, two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff, product at 2 f1 - f2 against one blocker at the input, worst of I_min, I_nom and I_max | at most -40 dBc | -51.7 dBc | -45.8 dBc | -56.4 dBc |
+| cmrr_10k, the same at 10 kHz | at least 46 dB | 36.3 dB (median 46.2 dB), missed | | |
+| cmrr_50k, the same at 50 kHz | at least 34 dB | 23.6 dB (median 32.2 dB), missed | | |
+| blocker, two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff, product at 2 f1 - f2 against one blocker at the input, worst of I_min, I_nom and I_max | at most -40 dBc | -51.8 dBc | -47.0 dBc | -56.5 dBc |
 | startup_ring, largest peak-to-peak of an OTA output's CM error over the last cutoff period, five periods after a 50 mV CM step at the input, worst of I_min, I_nom and I_max | at most 1 mV | 0.0051 mV | 0.0052 mV | 0.0043 mV |
+
+cmrr_10k and cmrr_50k are missed and stand in `signoff/pending`: the CM loops cross unity
+near the cutoff, so each node's common mode lags its biquad's input, and the regrouped pairs
+turn that lag into a differential input. A faster CMFB with floating node capacitors was
+tried and not merged (failure log, Common-mode tracking). The blocker row's worst current is
+I_max at tt and ff_hot and I_min at ss_cold.
 
 The cmin bench steps the input common mode from 150 mV under 0.9 V to 150 mV over it in
 25 mV steps, so 150 mV is the whole sweep. Within +-100 mV the cutoff moves by at most
--1.03%, -0.79% and +1.12% at I_nom and +0.59%, +0.95% and +0.64% at I_max, at tt, ss_cold
+-1.04%, -0.86% and +1.19% at I_nom and +0.69%, +0.52% and -0.89% at I_max, at tt, ss_cold
 and ff_hot. We aim for 1%, which the tt and ff_hot figures at I_nom miss slightly.
 
 Five more rows run on fixed-seed mismatch samples at tt, and each sample must hold.
@@ -122,13 +120,12 @@ LVS. Its area is 56,355 um^2. The bq2_f0 row (biquad 2 alone, extracted, at I_no
 
 The picture is generated from the built GDS by `make layout-png` (layout/png.py). The
 cutoff bench also prints the natural frequency and Q of each biquad. At tt they are
-100.3 kHz and 0.541 for biquad 1 and 99.6 kHz and 1.310 for biquad 2 (the run of 2026-12-24),
-against a Q of 0.541 and 1.307 for the Butterworth response.
+100.2 kHz and 0.541 for biquad 1 and 99.5 kHz and 1.309 for biquad 2, against a Q of 0.541
+and 1.307 for the Butterworth response.
 
-`.ci/run` on a clean clone took 687 s on 8 cores for that run (344 extractor tests, both
-configurations, their faults). signoff/rq_bq2.toml ends
-SIGNOFF PASS. signoff/rodquad.toml ends SIGNOFF OPEN, because model_agreement is missed and
-stands in `signoff/pending`, the one row there.
+`.ci/run` on that clean clone took 765 s on 8 cores (437 tests, both configurations, their
+faults). signoff/rq_bq2.toml ends SIGNOFF PASS. signoff/rodquad.toml ends SIGNOFF OPEN,
+because model_agreement, cmrr_10k and cmrr_50k are missed and stand in `signoff/pending`.
 
 The same table comes out of any run with
 `python3 -m rodquad.results build/signoff/rodquad/spec/values.csv`. Items not built or not
@@ -165,62 +162,60 @@ row says otherwise (the rq_ota column is the closing run of the design before th
 | Output offset sigma, 30 samples at tt | 2.60 mV | 3.73 mV | offset bench (the added devices change every draw) |
 | Gate area of the transconductor | 737 um^2 | 1148 um^2 | sum of W L in the two netlists (not drawn) |
 
-The blocker bench now runs I_min, I_nom and I_max and prints the worst. With the tail copies
-of rq_bias at W 8 (Checks outside CI) it reads -51.7, -45.8 and -56.4 dBc at tt, ss_cold and
-ff_hot, limited at I_max, I_min and I_max (the run of 2026-12-24). At ss_cold I_min reads
--47.0 dBc with the copies at W 16, so the narrower copies cost 1.3 dB there. The aim of
--50 dBc at every corner is missed at ss_cold by 4.2 dB. At -20 C each pair sees about 0.42 of
-2 n U_T per blocker, where an ideal doublet of ratio 4 gives -48.7 dBc, so at I_nom and I_max
-(-47.8 and -48.0 dBc) the product is the doublet's own fifth-order term. At I_min it lies
-2 dB higher and moves with the width of the tail copies, so the VBN path adds to it there,
-which was not separated by a run. A triplet read -61.9 dBc at ss_cold but sat near a null of
-its higher terms at tt and ff_hot, where the bench withholds a reading that does not rise
-11 dB at 200 mVpp. The attempts are in the [failure log](doc/failures.md). The doublet's
-cancellation depends on matching, and `make blocker-mismatch` reads five fixed-seed samples
-at tt: -51.1 to -54.3 dBc, every one limited at I_max (copies at W 16, I_nom and I_max alone).
+The blocker bench runs I_min, I_nom and I_max and prints the worst: -51.8, -47.0 and
+-56.5 dBc at tt, ss_cold and ff_hot, limited at I_max, I_min and I_max (closing CI run). The
+aim of -50 dBc at every corner is missed at ss_cold by 3.0 dB. At -20 C each pair sees about
+0.42 of 2 n U_T per blocker, where an ideal doublet of ratio 4 gives -48.7 dBc, so at I_nom
+and I_max (-47.8 and -48.1 dBc) the product is the doublet's own fifth-order term. At I_min
+it lies 1 dB higher and moved with the width of the tail copies in a trial (failure log), so
+the VBN path adds to it there, which was not separated by a run. A triplet read -61.9 dBc at
+ss_cold but sat near a null of its higher terms at tt and ff_hot, where the bench withholds a
+reading that does not rise 11 dB at 200 mVpp. The attempts are in the
+[failure log](doc/failures.md). The doublet's cancellation depends on matching, and
+`make blocker-mismatch` read five fixed-seed samples at tt on 2026-12-23: -51.1 to -54.3 dBc,
+every one limited at I_max (the bench then ran I_nom and I_max alone).
 
 The product rises 2.7 to 4.6 dB for each dB of blocker level, so its margin in dBc is a smaller
 margin of level. The datasheet's blocker_level step sweeps each tuning current from 100 to
 251 mVpp a blocker in 1 dB steps and interpolates the level at which the product reaches
--40 dBc. The lowest of the three currents, I_min at every corner, is 138.6, 116.8 and
-158.9 mVpp at tt, ss_cold and ff_hot, which is 2.8, 1.3 and 4.0 dB over the row's 100 mVpp.
-We aim for 3 dB at ss_cold, which the doublet does not give (1.5 dB with the copies at
-W 16).
+-40 dBc. The lowest of the three currents, I_min at every corner, is 140.9, 119.4 and
+161.4 mVpp at tt, ss_cold and ff_hot, which is 3.0, 1.5 and 4.2 dB over the row's 100 mVpp
+(`signoff sim benches/datasheet.toml blocker_level --corner tt,ss_cold,ff_hot`, 2026-12-24).
+We aim for 3 dB at ss_cold, which the doublet does not give.
 
 ## Checks outside CI
 
-`make margins` and `make step` ran on 2026-12-24 on the design above, and
-`make blocker-mismatch` on 2026-12-23, with the tail copies at W 16 and the blocker bench at
-I_nom and I_max alone.
+`make margins` and `make model-speed` ran on 2026-12-24 and `make step` and
+`make blocker-mismatch` on 2026-12-23, each on the circuit of the closing run (the changes
+between those dates are in benches and the model, not in the netlists).
 
 | Target | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `make margins`, smallest Vds - Vdsat at I_max, input common mode 0.9 V | 80.6 mV | 47.8 mV | 100.9 mV |
-| `make margins`, the same at 0.8 V | 18.9 mV | 0.5 mV | 36.9 mV |
-| `make margins`, the same at 1.0 V | 79.8 mV | 47.8 mV | 100.2 mV |
-| `make margins`, smallest at I_nom, 0.9 V | 78.9 mV | 74.9 mV | -5.9 mV |
-| `make margins`, the same at 0.8 V | 78.3 mV | 75.5 mV | 70.5 mV |
-| `make margins`, the same at 1.0 V | 36.4 mV | 74.3 mV | -49.2 mV |
-| `make margins`, smallest at I_min, all devices, 0.9 V | -38.8 mV | 40.8 mV | -76.9 mV |
-| `make margins`, smallest at I_min without the four VBN drain copies, 0.8 to 1.0 V | 44.3 mV | 40.2 mV | 49.1 mV |
-| `make step`, hd3 at T/2000 and T/4000 | -105.60 and -105.61 dBc | -105.33 and -105.33 dBc | -94.204 and -94.204 dBc |
+| `make margins`, smallest Vds - Vdsat at I_max, input common mode 0.9 V | 80.3 mV | 47.8 mV | 100.7 mV |
+| `make margins`, the same at 0.8 V | 34.1 mV | 13.4 mV | 55.8 mV |
+| `make margins`, the same at 1.0 V | 79.7 mV | 47.8 mV | 100.1 mV |
+| `make margins`, smallest at I_nom, 0.9 V | 78.8 mV | 74.8 mV | -22.4 mV |
+| `make margins`, the same at 0.8 V | 78.2 mV | 75.4 mV | 46.1 mV |
+| `make margins`, the same at 1.0 V | 16.3 mV | 74.2 mV | -53.0 mV |
+| `make margins`, smallest at I_min, all devices, 0.9 V | -40.6 mV | 25.8 mV | -77.1 mV |
+| `make margins`, smallest at I_min without the four VBN drain copies, 0.8 to 1.0 V | 44.2 mV | 40.1 mV | 49.0 mV |
+| `make step`, hd3 at T/2000 and T/4000 | -103.52 and -103.52 dBc | -105.60 and -105.60 dBc | -90.533 and -90.533 dBc |
 | `make blocker-mismatch`, two-blocker IM3 of five samples | -51.1 to -54.3 dBc | | |
+| `make model-speed`, model and transistors on the hd3 row's record | 0.45 s against 65.6 s, ratio 147 | | |
 
-At I_max and 0.8 V the tightest devices are the VBN diode halves in rq_bias (XM13 to XM20),
-whose drains the tail copies hold about n U_T ln 2 under the OTA tails (0.5 mV at ss_cold),
-and then the tails of rq_ota_wide, whose doublets carry 0.78 I_t through one to four W 4
-units a half and so sit lower than rq_ota's pairs (7.8 mV at ss_cold). At 0.9 V the
-tightest at I_max is the VBPC feeder XM21 of rq_bias (47.8 mV at ss_cold), then the five
-folding sources a side of rq_ota_wide (61.8 mV), and at I_min its sinks. At 1.0 V the CMFB
-pairs keep 99.8 mV at ss_cold, against 3.8 mV with the first CMFB loads (failure log). The
-four devices in rq_bias that hold the VBN diode drains near the tail voltage (XM25 to XM28)
-fall into triode wherever the OTA tail node sits above VBN: at I_min (down to -134.6 mV at
-ff_hot and 1.0 V), and at I_nom at ff_hot from 0.9 V up (-5.9 and -49.2 mV). They only give
-up their correction of the tail current there, at the cost of a 2f ripple on VBN that sets
-the hd3 reading at ff_hot. No size of the copies keeps them saturated there without taking
-the diode halves out of saturation at I_max and 0.8 V (failure log). Every other device at
-I_nom keeps 74.3 mV or more. `make margins` runs the schematic of biquad 2, because device
-names survive only there.
+At I_max and 0.8 V the tightest devices are the tails of rq_ota_wide, whose doublets carry
+0.78 I_t through one to four W 4 units a half and so sit lower than rq_ota's pairs (13.4 mV
+at ss_cold). At 0.9 V the tightest at I_max is the VBPC feeder XM21 of rq_bias (47.8 mV at
+ss_cold). The four devices in rq_bias that hold the VBN diode drains at the tail voltage
+(XM25 to XM28) fall into triode wherever the OTA tail node sits above VBN: at I_min (down to
+-134.7 mV at ff_hot and 1.0 V), and at I_nom at ff_hot from 0.9 V up (-22.4 and -53.0 mV).
+They only give up their correction of the tail current there, at the cost of a 2f ripple on
+VBN that sets the hd3 reading at ff_hot. No size of the copies keeps them saturated there
+without taking the VBN diode halves out of saturation at I_max and 0.8 V, and narrower
+copies took the model's reference path away at I_min (failure log). Every other device at
+I_nom keeps 74.2 mV or more. `make margins` runs the schematic of biquad 2, because device
+names survive only there. The model's time in `make model-speed` leaves out its
+characterisation, which one run serves for every record.
 
 `make records` runs the model bench at the three corners and the OTA offset bench on 30
 samples, then the model's HD3 against amplitude and tone frequency at I_min, I_nom and I_max,
@@ -279,7 +274,22 @@ make layout-png # doc/rq_bq2_layout.png from the built GDS
 make records    # the model's HD3 sweeps, noise and offset beside transistor points
 make blocker-mismatch # the two-blocker bench on five mismatch samples at tt
 make datasheet  # records, then the datasheet's transistor figures and its plots in doc/
+make model-speed  # the model and the transistors' hd3 deck timed on the same record at tt
+make model-params # rodquad/parameters/*.json, the files that rodquad.model.load reads
 ```
+
+The model can be called without a sign-off run, from the committed parameters:
+
+```python
+import numpy as np
+from rodquad.model import load
+filt = load("tt")                                   # tt, ss_cold or ff_hot
+t = np.arange(20001) / 200e6                        # any rising time grid
+vout = filt.run(t, 0.05 * np.sin(2 * np.pi * 10e3 * t), itune_a=145e-9)
+```
+
+The input and output are differential voltages. Noise and offsets are off unless asked for
+(`noise=True`, `offsets=True`, with `seed`).
 
 The project needs ngspice, Magic, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
 numpy and scipy, and the sign-off command `signoff`, which judges every figure against the
@@ -303,6 +313,7 @@ common mode is the driving stage's, within the 0.8 to 1.0 V that the cm_range ro
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: rq_ota, rq_ota_wide, rq_cmfb, rq_bias, rq_bq1, rq_bq2, rq_filter |
+| rodquad/parameters/ | the model's parameters at each corner, generated by `make model-params` |
 | benches/ | ngspice testbenches, one a figure group, and the crossing corners |
 | layout/ | Magic script of biquad 2 and the script of its picture |
 | rodquad/ | raw-file reader, extractors that the benches call as post steps, the command benches of the model and the CM loops (with the netlist transform that places the probes), the model, its characterisation and its records |

@@ -50,43 +50,36 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, passives high) and
 1.98 V, 85 C, passives low). "Worst" is the worst of the three corners unless the row says
 otherwise, and a figure from `make datasheet` names its other corner. The sources are:
 
-- **CI**: one run of `signoff run signoff/rodquad.toml` on a clean clone at the closing commit
-  of 2026-12-23, biquad 2 from its extracted layout and the rest from the schematic with
-  estimated wire loads.
+- **CI**: one run of `.ci/run` (`signoff run signoff/rodquad.toml`) on a clean clone at
+  commit 9ca3334 on 2026-12-24, biquad 2 from its extracted layout and the rest from the
+  schematic with estimated wire loads.
 - **datasheet**: the steps of `make datasheet`, run once on 2026-12-23 on the same netlists,
   at tt and ss_cold.
-- **records**: `make records`, run once on 2026-12-23. Figures marked model come from the Python
-  model with the OTAs characterised at each corner.
+- **records**: `make records`, run once on RECORDS_DATE. Figures marked model come from the
+  Python model with the OTAs characterised at each corner.
 - **mismatch**: `make blocker-mismatch`, run once on 2026-12-23, five fixed-seed samples at tt.
 - **crossings**: `make crossings`, run once on 2026-12-23 at nine crossings of process, supply,
-  temperature and passives.
-- **bench**: `signoff sim signoff/rodquad.toml cmloop startup --corner tt,ss_cold,ff_hot -j 2`,
-  run once on 2026-12-24 on the same netlists, after the cmloop bench moved into the whole
-  filter and the start-up bench gained its common-mode step.
-- **sim**: `signoff sim signoff/rodquad.toml hd3 cmin startup cutoff tune blocker --corner
-  tt,ss_cold,ff_hot`, run once on 2026-12-24 after the tail copies of rq_bias were narrowed
-  from W 16 to W 8 and the blocker bench gained I_min. Its figures replace the CI figures of
-  those rows.
+  temperature and passives, with the loop bench of that date.
 - **level**: the blocker_level step of `make datasheet`, run once on 2026-12-24 on the same
   netlists at tt, ss_cold and ff_hot.
 
-The CI, datasheet, records, mismatch and crossings runs had the tail copies at W 16 and were
-not run again.
+The netlists are the same in every run. Between the runs of 2026-12-23 and the CI run only
+benches and the model changed.
 
 | Parameter | Condition | Typical (tt) | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| Cutoff (-3 dB) | I_nom | 100.1 kHz | | 85 to 115 kHz | sim |
-| Cutoff at I_min | I_nom/20 | 5.22 kHz | 5.22 kHz, 6.86 kHz over the crossings | at most 10 kHz | sim, crossings |
-| Cutoff at I_max | 20 I_nom | 1703 kHz | 1683 kHz, 1301 kHz over the crossings | at least 1000 kHz | sim, crossings |
-| Highest gain | both tuning ends | 0.0005 dB | 0.010 dB | at most 1 dB | sim |
-| Lowest gain to half the cutoff | both tuning ends | -0.41 dB | -0.44 dB | at least -1 dB | sim |
-| Gain at twice the cutoff | both tuning ends | -23.6 dB | -23.4 dB | at most -20 dB | sim |
+| Cutoff (-3 dB) | I_nom | 99.95 kHz | | 85 to 115 kHz | CI |
+| Cutoff at I_min | I_nom/20 | 5.22 kHz | 5.21 kHz, 6.86 kHz over the crossings | at most 10 kHz | CI, crossings |
+| Cutoff at I_max | 20 I_nom | 1699 kHz | 1680 kHz, 1301 kHz over the crossings | at least 1000 kHz | CI, crossings |
+| Highest gain | both tuning ends | -0.001 dB | 0.009 dB | at most 1 dB | CI |
+| Lowest gain to half the cutoff | both tuning ends | -0.41 dB | -0.44 dB | at least -1 dB | CI |
+| Gain at twice the cutoff | both tuning ends | -23.6 dB | -23.4 dB | at most -20 dB | CI |
 | 500 kHz tone under a 10 kHz tone | 50 mVpp each, I_nom | 72.3 dB | 69.4 dB, 68.4 dB over 10 mismatch samples | at least 40 dB | CI |
-| HD3 | 100 mVpp at 10 kHz, 100 kHz cutoff | -105.6 dBc | -94.2 dBc (ff_hot) | at most -40 dBc | sim |
-| HD3, model | 200 mVpp at 10 kHz, 100 kHz cutoff | -87.9 dBc | -77.8 dBc (ff_hot) | at most -40 dBc (stretch) | CI, model |
-| Model HD3 against the transistors | 100 mVpp at 10 kHz | 3.54 dB | 6.06 dB (ss_cold) | at most 3 dB, not met, pending | CI, model |
-| Two-blocker IM3 | two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff, product at 2 f1 - f2 against one blocker at the input, worst of I_min, I_nom and I_max | -51.7 dBc | -45.8 dBc (ss_cold, I_min) | at most -40 dBc | sim |
-| Blocker level for -40 dBc | the same blockers, level of each for a -40 dBc product, lowest of I_min, I_nom and I_max | 138.6 mVpp | 116.8 mVpp (ss_cold, I_min), 158.9 mVpp at ff_hot | | level |
+| HD3 | 100 mVpp at 10 kHz, 100 kHz cutoff | -103.5 dBc | -90.5 dBc (ff_hot) | at most -40 dBc | CI |
+| HD3, model | 200 mVpp at 10 kHz, 100 kHz cutoff | -89.5 dBc | -78.1 dBc (ff_hot) | at most -40 dBc (stretch) | CI, model |
+| Model HD3 against the transistors | 100 mVpp at 10 kHz | 1.89 dB | 3.55 dB (ss_cold) | at most 3 dB, not met at ss_cold, pending | CI, model |
+| Two-blocker IM3 | two blockers of 100 mVpp each at 3.0 and 5.9 times the cutoff, product at 2 f1 - f2 against one blocker at the input, worst of I_min, I_nom and I_max | -51.8 dBc | -47.0 dBc (ss_cold, I_min) | at most -40 dBc | CI |
+| Blocker level for -40 dBc | the same blockers, level of each for a -40 dBc product, lowest of I_min, I_nom and I_max | 140.9 mVpp | 119.4 mVpp (ss_cold, I_min), 161.4 mVpp at ff_hot | | level |
 | Two-blocker IM3, mismatch | the same at I_nom and I_max, five samples at tt | | -51.1 dBc | | mismatch |
 | Input for -40 dBc HD3 | 10 kHz, 100 kHz cutoff | 1.52 Vpp | 1.35 Vpp (ss_cold) | | datasheet |
 | In-band IM3, model | two tones of 100 mVpp each at 10 and 12 kHz, 100 kHz cutoff | -93.6 dBc | -87.5 dBc (ff_hot) | | records, model |
@@ -95,16 +88,18 @@ not run again.
 | Output offset, sigma | 30 mismatch samples | 3.73 mV | | at most 8 mV | CI |
 | OTA input offset, sigma | 30 mismatch samples, transconductor 2 connection | 2.42 mV | | | CI |
 | Common-mode error at the outputs, against each biquad's input | 30 mismatch samples | | 10.9 mV | at most 20 mV | CI |
-| Input common-mode range | cutoff within 3% of its value at 0.9 V, passband and stop held, I_nom and I_max | +-150 mV | +-150 mV | at least +-100 mV | sim |
-| Cutoff shift | input common mode 0.8 to 1.0 V, I_nom | -1.03% | +1.12% (ff_hot) | within 3% | sim |
-| Cutoff shift | input common mode 0.8 to 1.0 V, I_max | +0.59% | +0.95% (ss_cold) | within 3% | sim |
+| Input common-mode range | cutoff within 3% of its value at 0.9 V, passband and stop held, I_nom and I_max | +-150 mV | +-150 mV | at least +-100 mV | CI |
+| Cutoff shift | input common mode 0.8 to 1.0 V, I_nom | -1.04% | +1.19% (ff_hot) | within 3% | CI |
+| Cutoff shift | input common mode 0.8 to 1.0 V, I_max | +0.69% | -0.89% (ff_hot) | within 3% | CI |
 | CMRR | 1 kHz, I_nom, 30 mismatch samples at tt | 65.1 dB median | 56.2 dB | at least 50 dB | CI |
+| CMRR | 10 kHz, the same | 46.2 dB median | 36.3 dB | at least 46 dB, not met, pending | CI |
+| CMRR | 50 kHz, the same | 32.2 dB median | 23.6 dB | at least 34 dB, not met, pending | CI |
 | CMRR | the same at an input common mode of 0.8 and 1.0 V, tt and ss_cold | 64.9 and 64.9 dB median | 54.8 dB (ss_cold, 0.8 V) | | records |
-| CM loop phase margin | I_min, worst of the four loops, load 0.5 and 1.5 pF a side | 77.6 deg | 76.1 deg (ff_hot) | at least 55 deg | bench |
-| CM loop phase margin | I_max, the same | 63.8 deg | 62.5 deg (ff_hot) | at least 55 deg | bench |
-| CM error after a supply ramp | 10 us ramp, worst of I_min, I_nom, I_max, input held at 0.9 V or ramped to VDD/2 | 2.1 mV | 8.5 mV | at most 20 mV | sim |
-| CM ring after a CM step | 50 mV at the input after the ramp, peak-to-peak over the last cutoff period five periods later, worst of I_min, I_nom, I_max | 0.0051 mV | 0.0052 mV (ss_cold) | at most 1 mV | bench |
-| Supply power | 100 kHz cutoff, 1.8 V, tuning current included | 5.82 uW | | at most 7 uW | CI |
+| CM loop phase margin | I_min, worst of the four loops, load 0.5 and 1.5 pF a side | 77.6 deg | 76.1 deg (ff_hot) | at least 55 deg | CI |
+| CM loop phase margin | I_max, the same | 63.8 deg | 62.5 deg (ff_hot), 63.6 deg over the crossings on the earlier loop bench | at least 55 deg | CI, crossings |
+| CM error after a supply ramp | 10 us ramp, worst of I_min, I_nom, I_max, input held at 0.9 V or ramped to VDD/2 | 1.6 mV | 8.1 mV | at most 20 mV | CI |
+| CM ring after a CM step | 50 mV at the input after the ramp, peak-to-peak over the last cutoff period five periods later, worst of I_min, I_nom, I_max | 0.0051 mV | 0.0052 mV (ss_cold) | at most 1 mV | CI |
+| Supply power | 100 kHz cutoff, 1.8 V, tuning current included | 5.83 uW | | at most 7 uW | CI |
 | Supply power | I_min to I_max, 1.8 V | 0.29 to 115 uW | | | datasheet |
 | PSRR | 1 kHz, I_nom | 95.5 dB | 96.7 dB (ss_cold), 76.9 dB over 30 mismatch samples at tt | | datasheet |
 | Group delay | 1 kHz, I_nom | 4.35 us | 4.33 us (ss_cold) | | datasheet |
@@ -172,32 +167,48 @@ Biquad 2 as drawn (56,355 um^2). The plots are generated by `python3 -m rodquad.
 ## Model
 
 The model (rodquad/model.py) integrates the state equations of the two biquads. Each rq_ota
-is two tanh pairs, with their small-signal Gm from an AC run and their V_s from a DC sweep, a
-folding-node pole, an output conductance, an input offset and a white noise current.
-Transconductor 1 of biquad 1 is rq_ota_wide, whose two doublets follow their own DC sweeps as
-sums of offset tanh pairs. Every transconductor's current is scaled by the modulation of its
-tail, 1 + k v_d^2 through a measured zero and pole, where v_d is the filter input, which the
-tail copies of rq_bias put on VBN as a 2f ripple. Each node has its total capacitance from AC
-runs of the whole filter with its 1 pF load. Every parameter is characterised at I_min, I_nom
-and I_max at the corner, and interpolated in log current between them.
+is two tanh pairs, with their small-signal Gm from an AC run and the tanh scale that gives
+the cubic of a DC sweep near rest, a folding-node pole, an output conductance, an input
+offset and a white noise current. Transconductor 1 of biquad 1 is rq_ota_wide, whose two
+doublets follow their own DC sweeps as sums of offset tanh pairs. Every transconductor's
+current is scaled by the ripple on VBN from two sources: the tail copies of rq_bias, which
+read the filter input (1 + k v_d^2 through a measured zero and pole), and the tails of every
+OTA and CMFB pair, which follow their gates' common mode and difference and couple into VBN
+(a gain fitted to VBN's ripple with the biquads driven). Each node has its total
+capacitance from AC runs of the whole filter with its 1 pF load. Every parameter is
+characterised at I_min, I_nom and I_max at the corner and interpolated in log current. HD3
+comes from harmonic balance on one period, through the same FFT and floor check as the
+transistors' waveform.
+
+A receiver designer calls it from the committed parameter files (rodquad/parameters, one a
+corner, generated by `make model-params`):
+
+```python
+from rodquad.model import load
+filt = load("ss_cold")
+vout = filt.run(t, vin, itune_a=145e-9)   # any rising grid t, differential vin on it
+vout = filt.run(t, vin, itune_a=145e-9, noise=True, offsets=True, seed=7)
+```
+
+The tuning current must lie between I_min and I_max. The model is valid for in-band inputs
+up to 0.8 Vpp and two blockers up to 200 mVpp. It has no common-mode state, so HD3 under
+about -95 dBc is good to the model_agreement figures below.
 
 | Figure of the model | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| HD3, 100 mVpp at 10 kHz, 100 kHz cutoff | -100.0 dBc | -99.5 dBc | -89.8 dBc | CI |
+| HD3, 100 mVpp at 10 kHz, 100 kHz cutoff | -101.6 dBc | -102.1 dBc | -90.2 dBc | CI |
 | HD3 of its own transistor run, same condition | -103.5 dBc | -105.6 dBc | -90.5 dBc | CI |
-| Two-blocker IM3 at I_nom, 100 mVpp a blocker | -54.5 dBc | -48.0 dBc | -66.8 dBc | CI |
+| Two-blocker IM3 at I_nom, 100 mVpp a blocker | -56.0 dBc | -49.7 dBc | -64.5 dBc | CI |
 | Cutoff at I_nom, small-signal readings | 96.7 kHz | | | CI |
-| Output noise, 100 Hz to 1 MHz, thermal only | 239 uVrms | 204 uVrms | 280 uVrms | records |
-| Output offset sigma, from the OTA sigma | 3.42 mV | | | records |
+| Output noise, 100 Hz to 1 MHz, thermal only | 239 uVrms | 204 uVrms | 280 uVrms | CI |
 
-The model misses the model_agreement row (3 dB) at tt and ss_cold, which stands in
+The model misses the model_agreement row (3 dB) at ss_cold, which stands in
 `signoff/pending`. Once the doublet cancels most of its cubic, the in-band HD3 sits near
--104 dBc, where a second 2f ripple on VBN, from the OTAs and CMFBs themselves, is as large as
-the terms that the model carries (failure log, Model). The model's in-band HD3 under
--95 dBc is therefore good to about 6 dB, and its two-blocker IM3 at 100 and 200 mVpp to
-about 1 dB. Its noise is thermal only, so it reads under the transistors' .noise (262, 226
-and 304 uVrms), which holds flicker and the source resistors too. Its offset comes from the
-2.42 mV sigma of one rq_ota for all four transconductors.
+-104 dBc, where each CMFB's even-order sensing ripples its node's common mode at 2f (7 to
+13 uV at tt) and the pairs turn that into a third harmonic, which the model does not carry
+(failure log, Model). Its noise is thermal only, so it reads under the transistors' .noise,
+which holds flicker and the source resistors too. Its offsets come from the sigma of one
+rq_ota for all four transconductors.
 
 The transistor points of `make records` stand beside the model at the transistors' own tuning
 current and tone:
@@ -226,13 +237,13 @@ ss_cold.
 Two blockers of equal amplitude at 3.0 and 5.9 times the cutoff put their product
 2 f1 - f2 at 0.1 fc, in the channel. The blocker bench measures the cutoff in the deck at I_min,
 I_nom and I_max, reads the product at the output against one blocker at the input, and requires
-a floor 20 dB under the reading and a rise of 11 dB or more at twice the level (sim):
+a floor 20 dB under the reading and a rise of 11 dB or more at twice the level (CI):
 
 | Corner | I_min, 100 mVpp | I_nom, 100 mVpp | I_max, 100 mVpp | Rise at 200 mVpp, I_min, I_nom and I_max |
 |---|---|---|---|---|
-| tt | -53.8 dBc | -54.1 dBc | -51.7 dBc | 25.9, 23.4 and 16.4 dB |
-| ss_cold | -45.8 dBc | -47.8 dBc | -48.0 dBc | 21.4, 21.1 and 16.3 dB |
-| ff_hot | -58.5 dBc | -72.4 dBc | -56.4 dBc | 26.6, 35.5 and 16.9 dB |
+| tt | -56.0 dBc | -54.5 dBc | -51.8 dBc | 27.8, 23.7 and 16.4 dB |
+| ss_cold | -47.0 dBc | -47.8 dBc | -48.1 dBc | 22.4, 21.1 and 16.2 dB |
+| ff_hot | -60.9 dBc | -66.0 dBc | -56.5 dBc | 28.7, 27.9 and 16.9 dB |
 
 The product rises 2.7 to 4.6 dB for each dB of blocker level, against 2 dB for a third-order
 product, so a margin in dBc is a smaller margin of level. The blocker_level step sweeps each
@@ -242,17 +253,14 @@ two levels around that crossing the product must rise 11 dB or more per doubling
 
 | Corner | I_min | I_nom | I_max | Lowest, over 100 mVpp |
 |---|---|---|---|---|
-| tt | 138.6 mVpp | 149.9 mVpp | 165.8 mVpp | 138.6 mVpp, 2.8 dB |
-| ss_cold | 116.8 mVpp | 126.9 mVpp | 142.9 mVpp | 116.8 mVpp, 1.3 dB |
-| ff_hot | 158.9 mVpp | 185.1 mVpp | 195.8 mVpp | 158.9 mVpp, 4.0 dB |
+| tt | 140.9 mVpp | 151.0 mVpp | 166.5 mVpp | 140.9 mVpp, 3.0 dB |
+| ss_cold | 119.4 mVpp | 127.0 mVpp | 143.5 mVpp | 119.4 mVpp, 1.5 dB |
+| ff_hot | 161.4 mVpp | 191.6 mVpp | 196.7 mVpp | 161.4 mVpp, 4.2 dB |
 
-At ss_cold a receiver should keep each blocker under about 117 mVpp at the filter's input. We
-aim for 3 dB of level there, which the doublet does not give. With the tail copies at W 16 the
-same step, run at ss_cold alone on 2026-12-24, read 119.4 mVpp (1.5 dB) and -47.0 dBc at I_min
-and 100 mVpp, so the narrower copies cost about 0.2 dB of level.
+At ss_cold a receiver should keep each blocker under about 119 mVpp at the filter's input. We
+aim for 3 dB of level there, which the doublet does not give.
 
-Against the blocker level at I_nom and I_max, with the model beside each (records, tail copies
-at W 16):
+Against the blocker level at I_nom and I_max, with the model beside each (records):
 
 | Level a blocker | tt, I_nom | tt, I_max | ss_cold, I_nom | ss_cold, I_max |
 |---|---|---|---|---|
