@@ -99,8 +99,17 @@ the schematic unless stated otherwise.
   from the input), and gave the filter output's CMFB a boosted mirror. On the whole-filter
   loop bench the filter output's loop with a 0.5 pF load read 55.9, 57.8 and 54.8 deg at I_max
   at tt, ss_cold and ff_hot, under the locked 55 degrees at ff_hot. The trial had been judged
-  on the earlier loop bench with typed-in node loads. Power read 6.47 uW at tt. The trial was not
-  merged, so cmrr_10k and cmrr_50k stand in `signoff/pending`.
+  on the earlier loop bench with typed-in node loads. On that trial `signoff sim
+  signoff/rodquad.toml cmrr --corner tt` read a worst of 30 samples of 63.6, 51.9 and 36.9 dB
+  at 1, 10 and 50 kHz (medians 70.2, 59.1 and 42.4 dB), power read 6.47 uW, offset_cm 19.15 mV
+  against 20 mV, and the model bench at tt 4.57 dB. The drawn biquad 2 grew from 56,355 to
+  67,713 um^2 and the filter input carried about 1.7 pF of MIM a side. The trial was not
+  merged, so cmrr_10k and cmrr_50k stand in `signoff/pending`. Its first failures, each
+  dropped: bottom plates on CMC (the sinks return the capacitor current), every capacitor
+  floating (too little margin), a fixed share in the wide transconductor's sinks (38.6 mV
+  of common-mode error), lead capacitors to CMC (twice the lag), larger sinks (a slower CMC
+  pole), both quads of biquad 1's middle node on its output (51.8 deg) and a boost of 2 on
+  the output CMFB (55.7 deg).
 
 ## Blockers
 
