@@ -345,6 +345,7 @@ the schematic unless stated otherwise.
   about 33 s for the transistors, because the implicit solver integrated ten periods at 2000
   steps each to reach the steady state. The HD3 figures now come from harmonic balance on 64
   points of one period, with the Jacobian averaged over the period, and the steady state
-  goes through the same FFT and floor check as a transient. It reads the transient's HD3
-  within 1e-9 dB at 100 mVpp and 0.8 Vpp (tests). A first version solved the full Newton
+  goes through the same FFT and floor check as a transient. On the tt and ss_cold parameters
+  it read the transient's HD3 within 1e-9 dB at 100 mVpp and 0.8 Vpp, and a test holds it
+  within 0.01 dB. A first version solved the full Newton
   system of 832 unknowns, which took 1.9 s an iteration on this machine's BLAS.
