@@ -244,8 +244,9 @@ at tt and ss_cold, and HD3 reads -115.2 and -89.3 dBc at tt.
 process, supply, temperature and passives that the three signed corners do not combine
 (benches/crossings.toml). Its cm_pm columns come from the cmloop bench before it ran in the
 whole filter, which read 1.9 and 2.5 degrees more on the two rows at tt (failure log). The cutoff row holds at tt alone, so its spread here is
-information, which the tuning current absorbs. Every other figure meets its row. The cmin
-and cmrr benches were not run at the crossings. We aim for
+information, which the tuning current absorbs. Every other figure meets its row. The cmin,
+cmrr and blocker benches were not run at the crossings, nor was the loop bench in its
+whole-filter form. We aim for
 20% margin on the tuning range at every crossing (at least 1200 kHz at I_max and at most
 8.3 kHz at I_min), and the worst are 1301 kHz and 6.86 kHz.
 
