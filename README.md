@@ -227,18 +227,20 @@ on the transistors at tt and ss_cold with the input common mode at 0.8, 0.9 and 
 `make datasheet` runs it, then the transistor figures of the datasheet at tt and ss_cold
 (PSRR, CMRR, group delay, settling after a tuning step, the input for -40 dBc HD3, the
 response and noise density), the blocker level for a -40 dBc product at every corner, and
-the plots. Both ran once on 2026-12-23 with the tail copies at W 16, the datasheet as its
-steps one by one, and their figures are in the datasheet. The blocker-level step ran alone on
-2026-12-24 on the design above, and `make datasheet` as a whole was not run again.
+the plots. `make records` ran again on 2026-12-24 with the model of the closing run, and its
+figures are in the datasheet. Its last step, the input common-mode points, ends with an
+error because of the listed miss below. `make datasheet` ran on 2026-12-23 as its steps one by
+one on the same netlists, and its blocker-level step alone again on 2026-12-24.
 
 Three record points are listed misses. The ss_cold point at 50 kHz rises 12.70 dB at twice
 the amplitude, outside 12.0 +- 0.5 dB, so it is not taken as a third-order reading. The hd3
 bench at ss_cold and 0.8 V of input common mode rises 12.80 dB and prints no value. At 25 and
 50 mVpp and I_nom the two-blocker product of the transistors sits near a null of the
 doublet's terms (-90.3 and -94.1 dBc at tt, -111.0 and -72.4 dBc at ss_cold) and does not rise
-as a product does, so the model is 6 to 27 dB off there. At 0.8 and 1.0 V of input common mode
-the cutoff at I_nom stays within 1.1% of its value at 0.9 V and the worst CMRR within 0.4 dB,
-at tt and ss_cold, and HD3 reads -115.2 and -89.3 dBc at tt.
+as a product does, so the model is 5 to 32 dB off there. At 100 and 200 mVpp the model now
+reads 0.6 to 2.9 dB under the transistors (datasheet, Blockers). At 0.8 and 1.0 V of input
+common mode the cutoff at I_nom stays within 1.1% of its value at 0.9 V and the worst CMRR at
+1 kHz within 0.4 dB, at tt and ss_cold, and HD3 reads -115.2 and -89.3 dBc at tt.
 
 `make crossings` runs the cutoff, tune, cmloop and startup benches at nine crossings of
 process, supply, temperature and passives that the three signed corners do not combine

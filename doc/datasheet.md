@@ -55,7 +55,7 @@ otherwise, and a figure from `make datasheet` names its other corner. The source
   schematic with estimated wire loads.
 - **datasheet**: the steps of `make datasheet`, run once on 2026-12-23 on the same netlists,
   at tt and ss_cold.
-- **records**: `make records`, run once on RECORDS_DATE. Figures marked model come from the
+- **records**: `make records`, run once on 2026-12-24 with the model of the CI run. Figures marked model come from the
   Python model with the OTAs characterised at each corner.
 - **mismatch**: `make blocker-mismatch`, run once on 2026-12-23, five fixed-seed samples at tt.
 - **crossings**: `make crossings`, run once on 2026-12-23 at nine crossings of process, supply,
@@ -215,21 +215,21 @@ current and tone:
 
 | Point | Transistors | Model | Note |
 |---|---|---|---|
-| tt, 10 kHz, 100 mVpp | -103.5 dBc | -99.6 dBc | rise 12.22 dB |
-| tt, 10 kHz, 200 mVpp | -91.3 dBc | -87.5 dBc | |
-| tt, 50 kHz (fc/2), 100 mVpp | -55.3 dBc | -54.8 dBc | rise 12.41 dB |
-| tt, 50 kHz, 200 mVpp | -42.9 dBc | -42.7 dBc | |
-| tt, 10 kHz, 0.8 Vpp | -62.6 dBc | -62.0 dBc | |
-| ss_cold, 10 kHz, 100 mVpp | -105.7 dBc | -98.8 dBc | rise 12.28 dB |
-| ss_cold, 10 kHz, 200 mVpp | -93.4 dBc | -86.6 dBc | |
-| ss_cold, 50 kHz, 100 mVpp | -52.6 dBc | -52.2 dBc | rise 12.70 dB, not a third-order reading |
-| ss_cold, 50 kHz, 200 mVpp | -39.9 dBc | -40.0 dBc | |
-| ss_cold, 10 kHz, 0.8 Vpp | -64.3 dBc | -59.6 dBc | |
-| tt, I_max, 165 kHz, 100 mVpp | -91.6 dBc | -93.9 dBc | rise 12.15 dB |
+| tt, 10 kHz, 100 mVpp | -103.5 dBc | -101.6 dBc | rise 12.22 dB |
+| tt, 10 kHz, 200 mVpp | -91.3 dBc | -89.4 dBc | |
+| tt, 50 kHz (fc/2), 100 mVpp | -55.3 dBc | -55.5 dBc | rise 12.41 dB |
+| tt, 50 kHz, 200 mVpp | -42.9 dBc | -43.3 dBc | |
+| tt, 10 kHz, 0.8 Vpp | -62.6 dBc | -63.5 dBc | |
+| ss_cold, 10 kHz, 100 mVpp | -105.7 dBc | -101.9 dBc | rise 12.28 dB |
+| ss_cold, 10 kHz, 200 mVpp | -93.4 dBc | -89.6 dBc | |
+| ss_cold, 50 kHz, 100 mVpp | -52.6 dBc | -53.0 dBc | rise 12.70 dB, not a third-order reading |
+| ss_cold, 50 kHz, 200 mVpp | -39.9 dBc | -40.7 dBc | |
+| ss_cold, 10 kHz, 0.8 Vpp | -64.3 dBc | -61.0 dBc | |
+| tt, I_max, 165 kHz, 100 mVpp | -91.6 dBc | -92.2 dBc | rise 12.15 dB |
 
 The 100 kHz cutoff points are at I_nom, the transistors' tuning current for it. At 0.8 Vpp
 the doublet holds the transistors at -62.6 and -64.3 dBc (the records of the netlist with a
-plain pair in that place read -46.4 and -35.0 dBc), and the model is within 0.6 dB at tt and 4.7 dB pessimistic at
+plain pair in that place read -46.4 and -35.0 dBc), and the model is within 0.9 dB at tt and 3.3 dB pessimistic at
 ss_cold.
 
 ## Blockers
@@ -264,13 +264,16 @@ Against the blocker level at I_nom and I_max, with the model beside each (record
 
 | Level a blocker | tt, I_nom | tt, I_max | ss_cold, I_nom | ss_cold, I_max |
 |---|---|---|---|---|
-| 25 mVpp | -90.3 (model -84.3) dBc | -78.3 (-78.7) dBc | -111.0 (-83.8) dBc | -74.5 (-75.5) dBc |
-| 50 mVpp | -94.1 (-81.7) dBc | -65.7 (-65.8) dBc | -72.4 (-87.9) dBc | -62.0 (-62.6) dBc |
-| 100 mVpp | -54.5 (-54.5) dBc | -51.8 (-51.2) dBc | -47.8 (-48.1) dBc | -48.1 (-47.9) dBc |
-| 200 mVpp | -30.8 (-31.5) dBc | -35.4 (-34.7) dBc | -26.7 (-27.5) dBc | -31.8 (-31.7) dBc |
+| 25 mVpp | -90.3 (model -81.8) dBc | -78.3 (-82.8) dBc | -111.0 (-79.3) dBc | -74.5 (-81.0) dBc |
+| 50 mVpp | -94.1 (-75.8) dBc | -65.7 (-69.3) dBc | -72.4 (-77.2) dBc | -62.0 (-67.3) dBc |
+| 100 mVpp | -54.5 (-56.0) dBc | -51.8 (-53.6) dBc | -47.8 (-49.7) dBc | -48.1 (-51.0) dBc |
+| 200 mVpp | -30.8 (-31.9) dBc | -35.4 (-36.0) dBc | -26.7 (-28.0) dBc | -31.8 (-33.5) dBc |
 
 At I_nom and 25 to 50 mVpp the doublet's third- and fifth-order terms nearly cancel, so the
 product there does not grow as a product does and the model, which places the null slightly
-elsewhere, is off by 6 to 27 dB. Five fixed-seed mismatch samples at tt read -51.1 to
--54.3 dBc, every one at I_max (mismatch, I_nom and I_max alone). The aim of -50 dBc is missed
-at ss_cold by 4.2 dB, at I_min.
+elsewhere, is off by 5 to 32 dB. At 100 and 200 mVpp the model reads 0.6 to 2.9 dB under
+the transistors: the own ripple on VBN that it now carries was fitted in band, and at the
+blockers its ln cosh part does not follow the tails (before that term the two read within
+0.8 dB). Five fixed-seed mismatch samples at tt read -51.1 to -54.3 dBc, every one at I_max
+(mismatch, I_nom and I_max alone). The aim of -50 dBc is missed at ss_cold by 3.0 dB, at
+I_min.
