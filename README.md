@@ -244,25 +244,24 @@ common mode the cutoff at I_nom stays within 1.1% of its value at 0.9 V and the 
 
 `make crossings` runs the cutoff, tune, cmloop and startup benches at nine crossings of
 process, supply, temperature and passives that the three signed corners do not combine
-(benches/crossings.toml). Its cm_pm columns come from the cmloop bench before it ran in the
-whole filter, which read 1.9 and 2.5 degrees more on the two rows at tt (failure log). The cutoff row holds at tt alone, so its spread here is
-information, which the tuning current absorbs. Every other figure meets its row. The cmin,
-cmrr and blocker benches were not run at the crossings, nor was the loop bench in its
-whole-filter form. We aim for
-20% margin on the tuning range at every crossing (at least 1200 kHz at I_max and at most
-8.3 kHz at I_min), and the worst are 1301 kHz and 6.86 kHz.
+(benches/crossings.toml). It ran on 2026-12-24 on the circuit of the closing run, with the
+loop bench in its whole-filter form and the start-up bench with its common-mode step. The
+cutoff row holds at tt alone, so its spread here is information, which the tuning current
+absorbs. Every other figure meets its row. The cmin, cmrr and blocker benches were not run at
+the crossings. We aim for 20% margin on the tuning range at every crossing (at least
+1200 kHz at I_max and at most 8.3 kHz at I_min), and the worst are 1301 kHz and 6.86 kHz.
 
-| Crossing | Process, supply, temperature, passives | cutoff (kHz) | tune_low (kHz) | tune_high (kHz) | tune_gain_max (dB) | tune_gain_min (dB) | tune_stop (dB) | cm_pm_low (deg) | cm_pm_high (deg) | startup (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_typ | ss, 1.62 V, -20 C, typical | 114.2 | 5.89 | 1910 | -0.004 | -0.40 | -23.9 | 79.2 | 66.0 | 2.6 |
-| ff_hot_lowv | ff, 1.62 V, 85 C, low | 95.7 | 5.07 | 1675 | 0.007 | -0.35 | -23.8 | 78.2 | 65.3 | 6.2 |
-| ff_hot_lowv_high | ff, 1.62 V, 85 C, high | 74.3 | 3.95 | 1301 | 0.007 | -0.45 | -22.8 | 80.3 | 69.0 | 6.2 |
-| ss_cold_low | ss, 1.62 V, -20 C, low | 130.1 | 6.70 | 2176 | -0.004 | -0.33 | -24.6 | 78.1 | 64.0 | 2.6 |
-| ff_hot_high | ff, 1.98 V, 85 C, high | 75.9 | 4.05 | 1306 | 0.009 | -0.45 | -22.8 | 80.2 | 69.0 | 8.1 |
-| tt_cold_low | tt, 1.8 V, -20 C, low | 132.3 | 6.86 | 2192 | -0.003 | -0.34 | -24.5 | 77.9 | 63.6 | 2.3 |
-| tt_cold_high | tt, 1.8 V, -20 C, high | 102.4 | 5.33 | 1698 | -0.003 | -0.45 | -23.4 | 80.1 | 67.5 | 2.3 |
-| tt_hot_low | tt, 1.8 V, 85 C, low | 96.4 | 5.10 | 1677 | 0.007 | -0.35 | -23.9 | 78.2 | 65.4 | 5.9 |
-| tt_hot_high | tt, 1.8 V, 85 C, high | 75.0 | 3.98 | 1302 | 0.007 | -0.44 | -22.9 | 80.3 | 69.2 | 5.9 |
+| Crossing | Process, supply, temperature, passives | cutoff (kHz) | tune_low (kHz) | tune_high (kHz) | tune_gain_max (dB) | tune_gain_min (dB) | tune_stop (dB) | cm_pm_low (deg) | cm_pm_high (deg) | startup (mV) | startup_ring (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_typ | ss, 1.62 V, -20 C, typical | 114.2 | 5.89 | 1910 | -0.004 | -0.40 | -23.9 | 77.3 | 63.6 | 2.6 | 0.0052 |
+| ff_hot_lowv | ff, 1.62 V, 85 C, low | 95.7 | 5.07 | 1675 | 0.007 | -0.35 | -23.8 | 76.2 | 62.6 | 6.2 | 0.0049 |
+| ff_hot_lowv_high | ff, 1.62 V, 85 C, high | 74.3 | 3.95 | 1301 | 0.007 | -0.45 | -22.8 | 78.5 | 66.6 | 6.2 | 0.0050 |
+| ss_cold_low | ss, 1.62 V, -20 C, low | 130.1 | 6.70 | 2176 | -0.004 | -0.33 | -24.6 | 76.1 | 61.4 | 2.6 | 0.0052 |
+| ff_hot_high | ff, 1.98 V, 85 C, high | 75.9 | 4.06 | 1306 | 0.009 | -0.45 | -22.8 | 78.4 | 66.5 | 8.1 | 0.0044 |
+| tt_cold_low | tt, 1.8 V, -20 C, low | 132.3 | 6.86 | 2192 | -0.003 | -0.34 | -24.5 | 76.0 | 61.1 | 2.3 | 0.0052 |
+| tt_cold_high | tt, 1.8 V, -20 C, high | 102.4 | 5.33 | 1698 | -0.003 | -0.45 | -23.4 | 78.2 | 65.3 | 2.3 | 0.0052 |
+| tt_hot_low | tt, 1.8 V, 85 C, low | 96.4 | 5.10 | 1677 | 0.007 | -0.35 | -23.9 | 76.2 | 62.7 | 5.9 | 0.0045 |
+| tt_hot_high | tt, 1.8 V, 85 C, high | 75.0 | 3.98 | 1302 | 0.007 | -0.44 | -22.9 | 78.5 | 66.8 | 5.9 | 0.0046 |
 
 ## Use
 

@@ -58,8 +58,8 @@ otherwise, and a figure from `make datasheet` names its other corner. The source
 - **records**: `make records`, run once on 2026-12-24 with the model of the CI run. Figures marked model come from the
   Python model with the OTAs characterised at each corner.
 - **mismatch**: `make blocker-mismatch`, run once on 2026-12-23, five fixed-seed samples at tt.
-- **crossings**: `make crossings`, run once on 2026-12-23 at nine crossings of process, supply,
-  temperature and passives, with the loop bench of that date.
+- **crossings**: `make crossings`, run once on 2026-12-24 at nine crossings of process, supply,
+  temperature and passives.
 - **level**: the blocker_level step of `make datasheet`, run once on 2026-12-24 on the same
   netlists at tt, ss_cold and ff_hot.
 
@@ -96,7 +96,7 @@ benches and the model changed.
 | CMRR | 50 kHz, the same | 32.2 dB median | 23.6 dB | at least 34 dB, not met, pending | CI |
 | CMRR | the same at an input common mode of 0.8 and 1.0 V, tt and ss_cold | 64.9 and 64.9 dB median | 54.8 dB (ss_cold, 0.8 V) | | records |
 | CM loop phase margin | I_min, worst of the four loops, load 0.5 and 1.5 pF a side | 77.6 deg | 76.1 deg (ff_hot) | at least 55 deg | CI |
-| CM loop phase margin | I_max, the same | 63.8 deg | 62.5 deg (ff_hot), 63.6 deg over the crossings on the earlier loop bench | at least 55 deg | CI, crossings |
+| CM loop phase margin | I_max, the same | 63.8 deg | 62.5 deg (ff_hot), 61.1 deg over the crossings | at least 55 deg | CI, crossings |
 | CM error after a supply ramp | 10 us ramp, worst of I_min, I_nom, I_max, input held at 0.9 V or ramped to VDD/2 | 1.6 mV | 8.1 mV | at most 20 mV | CI |
 | CM ring after a CM step | 50 mV at the input after the ramp, peak-to-peak over the last cutoff period five periods later, worst of I_min, I_nom, I_max | 0.0051 mV | 0.0052 mV (ss_cold) | at most 1 mV | CI |
 | Supply power | 100 kHz cutoff, 1.8 V, tuning current included | 5.83 uW | | at most 7 uW | CI |
