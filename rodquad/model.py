@@ -480,8 +480,8 @@ class Filter:
         The states at the points solve D x = f(x, source), D the spectral derivative of a
         period. Each iteration solves the residual's harmonics against the Jacobian averaged
         over the period along the last iterate, which the small swing of the pairs keeps close
-        to the Jacobian at every point. A state that nothing drives (a lag without its pole) stays at rest. Each
-        update must shrink to tolerance of its state's span.
+        to the Jacobian at every point. A state that nothing drives (a lag without its pole)
+        stays at rest. Each update must shrink to tolerance of its state's span.
         """
         if points < 16 or points % 2:
             raise MeasurementError("harmonic balance needs an even count of 16 points or more")

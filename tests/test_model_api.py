@@ -91,3 +91,17 @@ def test_bad_grid_fails():
         model.run(t[::-1], np.zeros_like(t), current)
     with pytest.raises(MeasurementError, match="equal"):
         model.run(t, np.zeros(50), current)
+
+
+def test_generator_without_every_corner_fails(tmp_path, capsys):
+    from rodquad.model_params import main
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nota_offset_sigma,tt (sigma),2.4,mV,schematic\n")
+    run = tmp_path / "model" / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    for name in ("header.spice", "cells.spice"):
+        (run / name).write_text("")
+    (run / "params.json").write_text((PARAMETERS / "tt.json").read_text())
+    assert main([str(tmp_path / "model"), str(values), str(tmp_path / "out")]) == 1
+    assert "ss_cold, ff_hot" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
