@@ -30,7 +30,7 @@ every node follows the driving stage's common mode and no reference voltage is n
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone (`signoff run` on each
-configuration in signoff/) at commit 9ca3334 on 2026-12-24. Biquad 2 is simulated from its
+configuration in signoff/) at commit 2082d6e on 2026-12-24. Biquad 2 is simulated from its
 extracted layout (capacitance only) in every bench, and the rest of the filter from the
 schematic with estimated wire loads. signoff labels such a mixed run "schematic" in its
 tables. The corner columns are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, passives high)
@@ -123,7 +123,7 @@ cutoff bench also prints the natural frequency and Q of each biquad. At tt they 
 100.2 kHz and 0.541 for biquad 1 and 99.5 kHz and 1.309 for biquad 2, against a Q of 0.541
 and 1.307 for the Butterworth response.
 
-`.ci/run` on that clean clone took 765 s on 8 cores (437 tests, both configurations, their
+`.ci/run` on that clean clone took 749 s on 8 cores (438 tests, both configurations, their
 faults). signoff/rq_bq2.toml ends SIGNOFF PASS. signoff/rodquad.toml ends SIGNOFF OPEN,
 because model_agreement, cmrr_10k and cmrr_50k are missed and stand in `signoff/pending`.
 

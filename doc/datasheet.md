@@ -51,7 +51,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, passives high) and
 otherwise, and a figure from `make datasheet` names its other corner. The sources are:
 
 - **CI**: one run of `.ci/run` (`signoff run signoff/rodquad.toml`) on a clean clone at
-  commit 9ca3334 on 2026-12-24, biquad 2 from its extracted layout and the rest from the
+  commit 2082d6e on 2026-12-24, biquad 2 from its extracted layout and the rest from the
   schematic with estimated wire loads.
 - **datasheet**: the steps of `make datasheet`, run once on 2026-12-23 on the same netlists,
   at tt and ss_cold.
