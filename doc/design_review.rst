@@ -382,3 +382,9 @@ common-mode tracking F1 to F5. Each entry names the row or run that covers it.
        extracted rq_bq2, in the whole filter, with a probe put into a copy of the run's
        netlist.
      - Rows cm_pm_low and cm_pm_high, as F4.
+   * - D1
+     - The README's opening power sentence named no corner, though the power row and its
+       bench hold at 1.8 V and typical only.
+     - low
+     - The sentence names the typical corner.
+     - Row power: 5.83 uW at tt (CI).

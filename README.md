@@ -5,7 +5,8 @@ microwatt receiver, on SKY130. Two linearized biquads (Q 0.541 and 1.307) are bu
 four fully differential folded-cascode OTAs with weak-inversion input pairs and
 differential-difference common-mode feedback. One tuning current sets every
 transconductance, so the cutoff moves from below 10 kHz to above 1 MHz and the power
-scales with it. At a 100 kHz cutoff the filter draws under 7 uW from 1.8 V.
+scales with it. At a 100 kHz cutoff the filter draws under 7 uW from 1.8 V at the typical
+corner.
 
 Each transconductor reads (Vin - Vout) on one input pair and (Vmid - Vout) on the other.
 In the passband the output follows the input, so each weak-inversion pair sees only a
